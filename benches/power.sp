@@ -1,0 +1,45 @@
+durable-vref power-up at code 16
+* Whole macro from a 10 us supply ramp; Vref, iref and supply current once settled.
+
+.include cells/vref_top.spice
+.include benches/harness.sp
+XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top
+
+Vsup vsup 0 PWL(0 0 10u {vdd})
+Vddd vddd 0 {vddd}
+
+* code 16, test path off
+Vtrim0 trim0_s 0 0
+Vtrim1 trim1_s 0 0
+Vtrim2 trim2_s 0 0
+Vtrim3 trim3_s 0 0
+Vtrim4 trim4_s 0 {vddd}
+Vsel_vref sel_vref_s 0 0
+Vsel_vbe1 sel_vbe1_s 0 0
+Vsel_ptat sel_ptat_s 0 0
+Vbuf_en buf_en_s 0 0
+
+* chgtol: the default lets the step-size control stall on Q1's tiny charges
+* while the core is still off ("timestep too small")
+.option method=gear reltol=1e-4 chgtol=1e-13
+.control
+save v(vref) v(xtop.vb) v(xtop.ptat) i(vsup) i(viref)
+tran 0.2u 300u 0 0.05u
+meas tran vref_end avg v(vref) from=280u to=300u
+meas tran idd_end avg i(vsup) from=280u to=300u
+meas tran iref_end avg i(viref) from=280u to=300u
+meas tran dvbe_end avg v(xtop.vb) from=280u to=300u
+meas tran vptat_end avg v(xtop.ptat) from=280u to=300u
+let vref_mv = vref_end * 1000
+let iref_ua = iref_end * 1e6
+let idd_ua = -idd_end * 1e6
+let core_on = dvbe_end - vptat_end
+if core_on > 0.03
+  echo "vref_mv = $&vref_mv"
+  echo "iref_ua = $&iref_ua"
+  echo "idd_ua = $&idd_ua"
+else
+  echo "core in its zero-current state: no figure"
+end
+.endc
+.end

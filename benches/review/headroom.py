@@ -1,0 +1,86 @@
+"""VDS less VDSAT of every core, mirror, amplifier and buffer device, at one corner.
+
+A command bench of the review configuration: the whole macro settles from a
+supply ramp with the test buffer on and Vref selected, and the margin of each
+MOS device of those blocks is printed, worst first.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from vref import spice  # noqa: E402
+
+BLOCKS = {"vref_core": "xtop.xcore", "vref_buffer": "xtop.xbuf"}
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+DEVICE = re.compile(r"^(x\S+)\s+(?:\S+\s+){4}(sg13_hv_[np]mos)\b", re.I)
+
+
+def devices(netlist, cell):
+    """MOS instances of one cell in the simulated netlist, with their kind."""
+    text = netlist.read_text()
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
+    if not body:
+        raise RuntimeError(f"{cell} is not in the netlist")
+    return [(match[1].lower(), match[2].lower()) for match in map(DEVICE.match, body[0].split("\n")) if match]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    spice.spiceinit(folder, [models / name for name in OSDI])
+
+    probes = []
+    for cell, path in BLOCKS.items():
+        for name, kind in devices(netlist, cell):
+            probes.append(f"{path}.{name}.n{kind}")
+    saves = " ".join(f"@n.{probe}[vds] @n.{probe}[vdss]" for probe in probes)
+    deck = "\n".join([
+        "headroom review, whole macro from a ramp, buffer on, Vref selected",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'cells' / 'vref_top.spice'}",
+        f".include {ROOT / 'benches' / 'harness.sp'}",
+        "XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top",
+        "Vsup vsup 0 PWL(0 0 10u {vdd})",
+        "Vddd vddd 0 {vddd}",
+        "Vtrim0 trim0_s 0 0", "Vtrim1 trim1_s 0 0", "Vtrim2 trim2_s 0 0", "Vtrim3 trim3_s 0 0",
+        "Vtrim4 trim4_s 0 {vddd}", "Vsel_vref sel_vref_s 0 {vddd}", "Vsel_vbe1 sel_vbe1_s 0 0",
+        "Vsel_ptat sel_ptat_s 0 0", "Vbuf_en buf_en_s 0 {vddd}",
+        ".option method=gear reltol=1e-4 chgtol=1e-13",
+        ".control",
+        f"save {saves}",
+        "tran 0.5u 300u",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata headroom.txt {saves}",
+        ".endc",
+    ])
+    path = spice.write_deck(folder / "headroom.sp", deck)
+    spice.run(path, ["headroom.txt"])
+    names = [f"@n.{probe}[{what}]" for probe in probes for what in ("vds", "vdss")]
+    data = spice.read_wrdata(folder / "headroom.txt", names)
+
+    rows = []
+    for probe in probes:
+        vds = abs(data[f"@n.{probe}[vds]"][-1])
+        vdss = abs(data[f"@n.{probe}[vdss]"][-1])
+        rows.append(((vds - vdss) * 1e3, probe.rsplit(".", 1)[0].removeprefix("xtop."), vds * 1e3, vdss * 1e3))
+    rows.sort()
+    print(f"{'device':24} {'VDS mV':>8} {'VDSAT mV':>9} {'margin mV':>10}", file=sys.stderr)
+    for margin, name, vds, vdss in rows:
+        print(f"{name:24} {vds:8.0f} {vdss:9.0f} {margin:10.0f}", file=sys.stderr)
+    print(f"worst_margin_mv = {rows[0][0]:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RuntimeError, OSError, KeyError) as error:
+        print(f"headroom: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,70 @@
+durable-vref start-up from a supply ramp
+* Supply ramp of ramp_us to {vdd}, then 200 us flat. The time origin is where
+* the ramp passes 2.5 V, computed from the ramp itself, because at 2.5 V corners
+* the pin behind 1 Ohm never crosses 2.5 V. The time step is held to 0.05 us on the
+* 10 us ramp and 0.25 us on the 1 ms ramp: with larger steps Q1 stops the run with
+* "timestep too small" near vdda = 1.05 V at slow_cold.
+
+.param ramp_us=10
+.include cells/vref_top.spice
+.include benches/harness.sp
+XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top
+
+Vsup vsup 0 PWL(0 0 {ramp_us*1u} {vdd})
+Vddd vddd 0 {vddd}
+
+* code 16, test path off
+Vtrim0 trim0_s 0 0
+Vtrim1 trim1_s 0 0
+Vtrim2 trim2_s 0 0
+Vtrim3 trim3_s 0 0
+Vtrim4 trim4_s 0 {vddd}
+Vsel_vref sel_vref_s 0 0
+Vsel_vbe1 sel_vbe1_s 0 0
+Vsel_ptat sel_ptat_s 0 0
+Vbuf_en buf_en_s 0 0
+
+* ramp length and supply as node voltages, for the control section
+Vramp_us ramp_us 0 {ramp_us}
+Rramp_us ramp_us 0 1
+Vvdd_set vdd_set 0 {vdd}
+Rvdd_set vdd_set 0 1
+
+* chgtol: the default lets the step-size control stall on Q1's tiny charges
+* while the core is still off ("timestep too small")
+.option method=gear reltol=1e-4 chgtol=1e-13
+.tran 0.1u {ramp_us*1u+200u} 0 {max(0.05u, ramp_us*0.25n)}
+.control
+save v(vref) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vdd_set)
+run
+let ramp = v(ramp_us)[0] * 1e-6
+let t0 = ramp * 2.5 / v(vdd_set)[0]
+let n = length(time)
+let vfin = v(vref)[n-1]
+let core_on = v(xtop.vb)[n-1] - v(xtop.ptat)[n-1]
+
+* last sample outside 1% of the final value
+let last = 0
+let k = 0
+let outside = abs(v(vref) - vfin) gt (0.01 * vfin)
+while k < n
+  if outside[k] > 0
+    let last = k
+  end
+  let k = k + 1
+end
+let tsettle = time[last+1]
+let settle_us = (tsettle - t0) * 1e6
+if settle_us < 0
+  let settle_us = 0
+end
+
+let vfin_mv = vfin * 1000
+if vfin_mv > 720 and vfin_mv < 780 and core_on > 0.03
+  echo "settle_us = $&settle_us"
+  echo "vfinal_mv = $&vfin_mv"
+else
+  echo "Vref after 200 us of flat supply is $&vfin_mv mV, outside 720 to 780 mV: no figure"
+end
+.endc
+.end

@@ -1,0 +1,145 @@
+#!/usr/bin/env python3
+"""Trim to 750 mV at 27 C, then the box temperature coefficient over -40 to 125 C."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path.cwd()
+sys.path.insert(0, str(ROOT))
+
+from vref import box, spice, trim  # noqa: E402
+
+TARGET_MV = 750.0
+BITS = 5
+CORE_ON_V = 0.030
+TEMPS_C = np.arange(-40.0, 126.0, 5.0)
+PROBES = ["v(vref)", "v(xtop.vb)", "v(xtop.ptat)"]
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+INPUTS = ["trim0", "trim1", "trim2", "trim3", "trim4", "sel_vref", "sel_vbe1", "sel_ptat", "buf_en"]
+
+
+def note(text):
+    print(f"tc: {text}", file=sys.stderr)
+
+
+def required_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise RuntimeError(f"{name} is not set")
+    if not Path(value).is_file():
+        raise RuntimeError(f"{name} names {value}, which is not a file")
+    return Path(value).resolve()
+
+
+def netlist(header, cells, top):
+    lines = [
+        f".include {header}",
+        f".include {cells}",
+        f".include {top}",
+        f".include {ROOT / 'benches' / 'harness.sp'}",
+        "XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top",
+        "Vsup vsup 0 dc {vdd}",
+        "Vddd vddd 0 {vddd}",
+        "",
+        "* without rshunt the -40 C point of the sweep takes minutes to converge",
+        ".option reltol=1e-4 rshunt=1e12",
+        "",
+        "* digital inputs, all low until the control section sets the code",
+    ]
+    lines += [f"V{name} {name}_s 0 dc 0" for name in INPUTS]
+    return "\n".join(lines)
+
+
+def set_code(code):
+    """Control lines that put a trim code on the sources; `high` holds vddd."""
+    return [f"alter vtrim{bit} dc = {'$&high' if code >> bit & 1 else '0'}" for bit in range(BITS)]
+
+
+def deck(title, body, control):
+    lines = [title, body, "", ".control", "set wr_singlescale", "set wr_vecnames", "let high = @vddd[dc]"]
+    return "\n".join(lines + control + [".endc", ".end"])
+
+
+def check_core(label, data):
+    """Raise when a point sits in the zero-current state."""
+    swing = data["v(xtop.vb)"] - data["v(xtop.ptat)"]
+    off = swing <= CORE_ON_V
+    if np.any(off):
+        raise RuntimeError(f"{label}: the core is off (vb - ptat {1e3 * swing[off].min():.1f} mV)")
+
+
+def main():
+    header = required_file("SIGNOFF_HEADER")
+    cells = required_file("SIGNOFF_NETLIST")
+    if not os.environ.get("SIGNOFF_DIR") or not Path(os.environ["SIGNOFF_DIR"]).is_dir():
+        raise RuntimeError("SIGNOFF_DIR is not set or is not a folder")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set")
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    top = ROOT / "cells" / "vref_top.spice"
+    if not top.is_file():
+        raise RuntimeError(f"{top} is missing")
+    note(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, work folder {folder}")
+
+    # The OSDI models must be loaded before the decks are read, so they go in a
+    # start-up file beside the decks, built on the one that signoff provides.
+    spice.spiceinit(folder, [models / name for name in OSDI])
+    body = netlist(header, cells, top)
+
+    # deck 1, once for each code that the search asks for, at 27 C
+    def measure(code):
+        name = f"tc_code{code:02d}.txt"
+        control = [*set_code(code), "dc temp 27 27 1", f"wrdata {name} {' '.join(PROBES)}"]
+        path = spice.write_deck(folder / f"tc_code{code:02d}.sp", deck(f"tc bench, code {code} at 27 C", body, control))
+        spice.run(path, [name])
+        data = spice.read_wrdata(folder / name, PROBES, rows=1)
+        if data["scale"][0] != 27:
+            raise RuntimeError(f"{name} was simulated at {data['scale'][0]} C, not 27 C")
+        check_core(f"code {code} at 27 C", data)
+        vref_mv = 1e3 * data["v(vref)"][0]
+        note(f"code {code}: {vref_mv:.3f} mV")
+        return vref_mv
+
+    code, vref27 = trim.search_code(measure, TARGET_MV, BITS)
+    note(f"code {code} gives {vref27:.3f} mV")
+
+    # deck 2: that code over temperature
+    control = [*set_code(code), "dc temp -40 125 5", f"wrdata tc_sweep.txt {' '.join(PROBES)}",
+               "dc temp 27 27 1", f"wrdata tc_room.txt {' '.join(PROBES)}"]
+    path = spice.write_deck(folder / "tc_sweep.sp", deck(f"tc bench, code {code} from -40 to 125 C", body, control))
+    spice.run(path, ["tc_sweep.txt", "tc_room.txt"])
+
+    sweep = spice.read_wrdata(folder / "tc_sweep.txt", PROBES, rows=len(TEMPS_C))
+    room = spice.read_wrdata(folder / "tc_room.txt", PROBES, rows=1)
+    if not np.allclose(sweep["scale"], TEMPS_C) or room["scale"][0] != 27:
+        raise RuntimeError("the temperature sweep did not run over the expected points")
+    check_core(f"code {code} over temperature", sweep)
+    check_core(f"code {code} at 27 C", room)
+
+    # Both decks hold the same circuit and seed, so 27 C must agree. A gap means
+    # the second run drew other mismatch or settled elsewhere.
+    gap = abs(1e3 * room["v(vref)"][0] - vref27)
+    if gap > 0.05:
+        raise RuntimeError(f"27 C differs by {gap:.3f} mV between the two decks")
+
+    order = np.argsort(np.append(sweep["scale"], 27.0), kind="stable")
+    temps = np.append(sweep["scale"], 27.0)[order]
+    volts = np.append(sweep["v(vref)"], room["v(vref)"])[order]
+    coefficient = box.tc_ppm(temps, volts)
+    note(f"vref from {1e3 * volts.min():.3f} to {1e3 * volts.max():.3f} mV over temperature")
+
+    print(f"code = {code}")
+    print(f"vref27_mv = {vref27:.4f}")
+    print(f"tc_ppm = {coefficient:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as error:
+        note(f"failed: {error}")
+        sys.exit(1)

@@ -1,0 +1,54 @@
+* durable-vref start-up: pulls vg and vcas down until Q2 conducts
+
+* eight 10 um sections of the kick pull-up
+.subckt vref_startup_pullup drain gate source well
+XP1 drain gate p1 well sg13_hv_pmos w=0.35u l=10u
+XP2 p1 gate p2 well sg13_hv_pmos w=0.35u l=10u
+XP3 p2 gate p3 well sg13_hv_pmos w=0.35u l=10u
+XP4 p3 gate p4 well sg13_hv_pmos w=0.35u l=10u
+XP5 p4 gate p5 well sg13_hv_pmos w=0.35u l=10u
+XP6 p5 gate p6 well sg13_hv_pmos w=0.35u l=10u
+XP7 p6 gate p7 well sg13_hv_pmos w=0.35u l=10u
+XP8 p7 gate source well sg13_hv_pmos w=0.35u l=10u
+.ends vref_startup_pullup
+
+.subckt vref_startup vdda vss vg vcas vb ptat
+
+* sense tail from vg, a twentieth of the core current, in 8 um sections
+XMT1 t1 vg vdda vdda sg13_hv_pmos w=1u l=8u
+XMT2 t2 vg t1 vdda sg13_hv_pmos w=1u l=8u
+XMT3 tail vg t2 vdda sg13_hv_pmos w=1u l=8u
+
+* Q2 detector: the vb side is twice as wide, so the ptat side wins only once
+* vb - ptat passes 30 to 50 mV over the corners. In the dead band vb equals
+* ptat and the start-up keeps pulling.
+XMDV dv vb tail vdda sg13_hv_pmos w=4u l=4u
+XMDP on ptat tail vdda sg13_hv_pmos w=2u l=4u
+XMNV dv dv vss vss sg13_hv_nmos w=1u l=8u
+XMNP on dv vss vss sg13_hv_nmos w=1u l=8u
+* about 100 fF on the detector output: when the kick first pulls vg, the tail
+* current reaches the ptat side before the slow NMOS mirror follows, and
+* without it on pulses high and releases the core in its dead band
+XCON on vss cap_cmim w=8u l=8u
+
+* kick: an always-on pull-up of about 0.1 uA, 400 um of gate in 10 um
+* sections (the kit's longest), so a core in its zero-current state is always
+* pulled out; on high overrides it
+XMK1 kick vss k1 vdda vref_startup_pullup
+XMK2 k1 vss k2 vdda vref_startup_pullup
+XMK3 k2 vss k3 vdda vref_startup_pullup
+XMK4 k3 vss k4 vdda vref_startup_pullup
+XMK5 k4 vss vdda vdda vref_startup_pullup
+XMKN kick on vss vss sg13_hv_nmos w=2u l=1u
+
+* pull-downs: long, so the kick stays a current of a few uA
+XMPG1 vg kick pg vss sg13_hv_nmos w=0.5u l=10u
+XMPG2 pg kick vss vss sg13_hv_nmos w=0.5u l=10u
+XMPC1 vcas kick pc vss sg13_hv_nmos w=0.5u l=10u
+XMPC2 pc kick vss vss sg13_hv_nmos w=0.5u l=10u
+
+* wire estimates
+CWK kick vss 2f
+CWO on vss 2f
+CWT tail vss 2f
+.ends vref_startup

@@ -1,0 +1,134 @@
+Design review
+=============
+
+The plan of durable-vref was reviewed before any circuit was drawn, by working
+concrete cases through it at the worst corner. Each finding below has its failing
+case, its severity, the fix that the design carries, and the run that covers it.
+A run marked "owed by the corner work" is not made yet and stands in
+``signoff/pending``. Figures quoted here come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With R1 = R3/2 the core balances at any current low enough that both
+       diodes are off. At -40 C the restoring signal vbe1 - vb stays under a few
+       millivolts up to about 55% of the operating current, so a start-up that
+       releases there can park the core near half current with an amplifier
+       offset of the wrong sign.
+     - high
+     - The start-up releases only once Q2 conducts: a PMOS pair with a 2:1 width
+       ratio compares vb with ptat and lets go once the drop across R2 passes
+       30 to 50 mV (n VT ln 2 plus the kick mirror's threshold).
+     - ``make deadband``: release at 64 to 83% of the operating current against
+       23 to 58% for the 3 mV point, a margin of 25 to 41% over the three corners
+       (doc/review/deadband.txt). The startup bench at slow_cold on 30 mismatch
+       samples is owed by the corner work.
+   * - R2
+     - While vddd is absent the shifters' latches resolve by mismatch, so selects
+       and buf_en come up at random and the trim code is random.
+     - high
+     - vref_vdet on vdda holds ``absent`` high until vddd passes about 0.6 V;
+       every shifter is forced low by it, except trim4, which is forced high,
+       so the macro sits at code 16 with the test path off.
+     - Unit bench ``benches/unit/vdet_unit.sp`` on 10 us and 1 ms ramps at the
+       three corners. The sequencing bench (vddd held at 0 V for 500 us after
+       vdda reaches 2.5 V) is owed by the corner work.
+   * - R3
+     - A startup bench that takes the final value from the end of its run passes
+       a parked core, and at slow_cold the pin behind 1 Ohm never crosses 2.5 V.
+     - medium
+     - The time origin is the ramp time scaled by 2.5 V over the corner's vdda,
+       and settle_us is printed only when Vref after 200 us of flat supply lies
+       within 720 to 780 mV.
+     - ``benches/startup.sp``. The planted fault that removes the start-up
+       pull-down is owed with the fault work.
+   * - R4
+     - The follower current sources have no room for a cascode at slow_cold.
+     - medium
+     - Each follower is fed by one long PMOS on vg with no cascode.
+     - ``make headroom``: every core and buffer device at least 0.1 V above
+       saturation at the three corners (doc/review/headroom.txt); loop_pm, psrr
+       and line at slow_cold in the signoff run.
+   * - R5
+     - The first core values missed the kit by 100 mV and 250 ppm/C, and a
+       17.5 kOhm unit moved R3/R2 in steps of 0.5.
+     - high
+     - One rppd unit of 14 squares (about 3.5 kOhm) for every resistor: R2 = 22,
+       R3 = 104, R1 = 52 units, R4 = 70 units plus the trim segments. R3/R2 was
+       set by the recorded sweep.
+     - ``make r3sweep`` (doc/review/r3sweep.txt) and the power bench at code 16.
+   * - R6
+     - Bias branches built from unit devices overran the 30 uA budget.
+     - medium
+     - Every bias branch runs near a quarter of the core current from long
+       devices.
+     - The idd bench prints each branch beside the total.
+   * - R7
+     - Centring 750 mV on the major carry and weak switches gave a 15-to-16 step
+       near the limit and a TC and line error from the switches.
+     - medium
+     - Code 16 is the untrimmed default, segments are parallel strings of the
+       same unit, and each switch is at most a fortieth of its own segment.
+     - The trim bench prints the 7-to-8 and 15-to-16 steps at every corner; the
+       tc bench at codes 0 and 31 at fast_hot and the line bench at codes 0 and
+       31 are owed by the corner work.
+   * - R8
+     - The noise stretch row misses as budgeted.
+     - low (stretch)
+     - Not fixed yet: the followers and their current sources dominate with
+       flicker noise.
+     - The noise bench prints the largest contributions; the miss stands in
+       ``signoff/pending``.
+   * - L1
+     - Switching the buffer's bias gates onto vg would kick vg.
+     - low
+     - The bias gates stay on vg and en_b switches their drains; a PMOS on vg
+       driven by en returns most of the remaining charge.
+     - ``benches/buffer.sp`` and ``benches/testpath.sp``.
+   * - L2
+     - The buffer must follow 0.35 to 0.9 V at every corner.
+     - low
+     - Untailed-cascode PMOS input pair, second stage near ten times the first.
+     - ``benches/testpath.sp`` reads ptat (lowest) and vbe1 (highest).
+   * - L3
+     - A glitch frame could lock the tester out of the controller.
+     - low
+     - The controller compares every 16-bit frame with the key while locked.
+     - Owed with the controller.
+   * - L4
+     - Shifter inputs at vddd 1.08 V and -40 C against the PMOS pair at 3.6 V.
+     - medium
+     - Input devices 2u/0.45u against 0.3u/2u PMOS.
+     - ``benches/unit/lshift_unit.sp`` run once at ss, -40 C, 3.6 V, 1.08 V
+       (flips in 3.5 ns).
+   * - L5
+     - Leakage of the start-up pull-downs and the mux at 125 C must count in tc.
+     - low
+     - Every bench instantiates the whole vref_top.
+     - Every bench.
+   * - L6
+     - The npn13G2 thermal node stalls at zero current and at cold.
+     - low
+     - ``selft=0`` on every instance.
+     - Every bench.
+   * - L7
+     - Q2 runs below the card's VBE range above 27 C, and some gates see more
+       than 3.3 V at 3.6 V.
+     - low
+     - Stated in the datasheet.
+     - Datasheet.
+   * - C1
+     - A reset that needs a test_clk edge leaves the controller's registers at
+       random power-up values in the field, where no tester clocks it.
+     - high
+     - rst_n must clear every register asynchronously, and pass-through of
+       trim_pin must need no clock edge; the tac_reset bench must hold test_clk
+       still from power-up until the outputs are checked.
+     - Owed with the controller (listed in ``signoff/pending``).
