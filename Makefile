@@ -1,10 +1,13 @@
 # durable-vref
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: power check test signoff review deadband headroom r3sweep clean
+.PHONY: power check test signoff review deadband headroom r3sweep units clean
 
 # typical power-up: Vref, iref and supply current
 power:
@@ -16,24 +19,47 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@status=0; \
+	@mkdir -p build; status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff.$$(basename $$config .toml).log || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# review runs, recorded under doc/review/
+# review runs, recorded under doc/review/ with the date and command
+CORNERS := tt slow_cold fast_hot
+REVIEW := benches/review/review.toml
+
 review: deadband headroom r3sweep
 
 deadband:
-	$(PYTHON) benches/review/deadband.py | tee doc/review/deadband.txt
+	@mkdir -p doc/review
+	{ echo "$$(date -u +%F): make deadband (signoff sim $(REVIEW) deadband --corner CORNER), schematic"; \
+	  for corner in $(CORNERS); do $(SIGNOFF) sim $(REVIEW) deadband --corner $$corner | sed -n 1p; done; \
+	} | tee doc/review/deadband.txt
 
 headroom:
-	$(PYTHON) benches/review/headroom.py | tee doc/review/headroom.txt
+	@mkdir -p doc/review
+	{ echo "$$(date -u +%F): make headroom (signoff sim $(REVIEW) headroom --corner CORNER), schematic"; \
+	  for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim $(REVIEW) headroom --corner $$corner | sed -n 1p; \
+	    grep -v '^headroom:' build/signoff/review.sim.headroom/spec/headroom/$$corner/command.log | sed -n 1,12p; \
+	  done; \
+	} | tee doc/review/headroom.txt
 
 r3sweep:
-	$(PYTHON) benches/review/r3sweep.py | tee doc/review/r3sweep.txt
+	@mkdir -p doc/review
+	{ echo "$$(date -u +%F): make r3sweep ($(PYTHON) benches/review/r3sweep.py), schematic"; \
+	  $(PYTHON) benches/review/r3sweep.py; \
+	} | tee doc/review/r3sweep.txt
+
+# block unit benches at the three corners
+units:
+	for bench in lshift_unit vdet_unit trim_ron_unit; do \
+	  for corner in tt slow_cold fast_hot; do \
+	    $(SIGNOFF) sim benches/review/review.toml $$bench --corner $$corner | sed -n 1p; \
+	  done; \
+	done
 
 clean:
 	rm -rf build spec

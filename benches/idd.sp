@@ -20,9 +20,9 @@ Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0
 Vbuf_en buf_en_s 0 0
 
-* chgtol: the default lets the step-size control stall on Q1's tiny charges
-* while the core is still off ("timestep too small")
-.option method=gear reltol=1e-4 chgtol=1e-13
+* with the default chgtol and longer steps, some runs stop with "timestep too
+* small" at Q1 while the core is still off
+.option reltol=1e-4 chgtol=1e-13
 .control
 save i(vsup) v(xtop.vb) v(xtop.ptat)
 + @n.xtop.xcore.xmta1.nsg13_hv_pmos[ids] @n.xtop.xcore.xmta2.nsg13_hv_pmos[ids]

@@ -19,17 +19,17 @@ Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0
 Vbuf_en buf_en_s 0 0
 
-* chgtol: the default lets the step-size control stall on Q1's tiny charges
-* while the core is still off ("timestep too small")
-.option method=gear reltol=1e-4 chgtol=1e-13
+* chgtol and the 20 ns step: with larger steps, some mismatch samples stop with
+* "timestep too small" at Q1 while the shifters resolve near vdda = 0.74 V
+.option reltol=1e-4 chgtol=1e-13
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) i(vsup) i(viref)
-tran 0.2u 300u 0 0.05u
-meas tran vref_end avg v(vref) from=280u to=300u
-meas tran idd_end avg i(vsup) from=280u to=300u
-meas tran iref_end avg i(viref) from=280u to=300u
-meas tran dvbe_end avg v(xtop.vb) from=280u to=300u
-meas tran vptat_end avg v(xtop.ptat) from=280u to=300u
+tran 0.2u 200u 0 0.02u
+meas tran vref_end avg v(vref) from=180u to=200u
+meas tran idd_end avg i(vsup) from=180u to=200u
+meas tran iref_end avg i(viref) from=180u to=200u
+meas tran dvbe_end avg v(xtop.vb) from=180u to=200u
+meas tran vptat_end avg v(xtop.ptat) from=180u to=200u
 let vref_mv = vref_end * 1000
 let iref_ua = iref_end * 1e6
 let idd_ua = -idd_end * 1e6

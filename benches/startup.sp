@@ -30,9 +30,9 @@ Rramp_us ramp_us 0 1
 Vvdd_set vdd_set 0 {vdd}
 Rvdd_set vdd_set 0 1
 
-* chgtol: the default lets the step-size control stall on Q1's tiny charges
-* while the core is still off ("timestep too small")
-.option method=gear reltol=1e-4 chgtol=1e-13
+* with the default chgtol and longer steps, some runs stop with "timestep too
+* small" at Q1 while the core is still off
+.option reltol=1e-4 chgtol=1e-13
 .tran 0.1u {ramp_us*1u+200u} 0 {max(0.05u, ramp_us*0.25n)}
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vdd_set)

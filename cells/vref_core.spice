@@ -92,13 +92,16 @@ XR2A vb r2a vss vref_core_r16
 XR2B r2a r2b vss vref_core_r4
 XR2C r2b ptat vss vref_core_r2
 
-* amplifier followers: area for offset, bulk on source
-XMFA fa vbe1 vss fa sg13_hv_pmos w=10u l=10u
-XMFB fb vb vss fb sg13_hv_pmos w=10u l=10u
+* amplifier followers: area for offset and flicker noise, bulk on source
+XMFA fa vbe1 vss fa sg13_hv_pmos w=20u l=10u ng=2
+XMFB fb vb vss fb sg13_hv_pmos w=20u l=10u ng=2
 
-* follower sources: long, quarter current, no cascode (headroom at slow_cold)
-XMSA fa vg vdda vdda sg13_hv_pmos w=2u l=8u
-XMSB fb vg vdda vdda sg13_hv_pmos w=2u l=8u
+* follower sources: quarter current, no cascode (headroom at slow_cold); two
+* 4u/8u in series, so their current noise is half that of one 2u/8u
+XMSA sa vg vdda vdda sg13_hv_pmos w=4u l=8u
+XMSA2 fa vg sa vdda sg13_hv_pmos w=4u l=8u
+XMSB sb vg vdda vdda sg13_hv_pmos w=4u l=8u
+XMSB2 fb vg sb vdda sg13_hv_pmos w=4u l=8u
 
 * input pair: area for offset; fb on the diode side so vb above vbe1 raises vg
 XMPA vamp fa tail vss sg13_hv_nmos w=20u l=10u ng=2

@@ -27,11 +27,15 @@ X1 top middle bn string16
 X2 middle bottom bn string16
 .ends string32
 
-* main string, 70 units
+* main string, 69 2/3 units: 69 in series and a fixed piece of two thirds
+* (three strings of two in parallel), which centres code 16 on 750 mV at tt
 XM1 vref m1 vss string32
 XM2 m1 m2 vss string32
 XM3 m2 m3 vss string4
-XM4 m3 n4 vss string2
+XM4 m3 m4 vss string1
+XMFA m4 n4 vss string2
+XMFB m4 n4 vss string2
+XMFC m4 n4 vss string2
 
 * trim segments
 * segment k is three strings of 2^k units in parallel, so the LSB is a third of a unit

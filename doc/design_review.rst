@@ -61,8 +61,8 @@ A run marked "owed by the corner work" is not made yet and stands in
        17.5 kOhm unit moved R3/R2 in steps of 0.5.
      - high
      - One rppd unit of 14 squares (about 3.5 kOhm) for every resistor: R2 = 22,
-       R3 = 104, R1 = 52 units, R4 = 70 units plus the trim segments. R3/R2 was
-       set by the recorded sweep.
+       R3 = 104, R1 = 52 units, R4 = 69 2/3 units plus the trim segments, which
+       puts code 16 at 750.5 mV at tt. R3/R2 was set by the recorded sweep.
      - ``make r3sweep`` (doc/review/r3sweep.txt) and the power bench at code 16.
    * - R6
      - Bias branches built from unit devices overran the 30 uA budget.
