@@ -22,7 +22,10 @@ Vbuf_en buf_en_s 0 0
 
 * with the default chgtol and longer steps, some runs stop with "timestep too
 * small" at Q1 while the core is still off
-.option reltol=1e-4 chgtol=1e-13
+* rshunt (1e12 Ohm from every node, under 4 pA a node): while the core is off its
+* nodes float, and without it a Newton step can throw vbe1 far enough for Q1 to
+* evaluate to NaN ("timestep too small" at Q1 near vdda = 0.75 V)
+.option reltol=1e-4 chgtol=1e-13 rshunt=1e12
 .control
 save i(vsup) v(xtop.vb) v(xtop.ptat)
 + @n.xtop.xcore.xmta1.nsg13_hv_pmos[ids] @n.xtop.xcore.xmta2.nsg13_hv_pmos[ids]

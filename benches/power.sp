@@ -21,7 +21,10 @@ Vbuf_en buf_en_s 0 0
 
 * chgtol and the 20 ns step: with larger steps, some mismatch samples stop with
 * "timestep too small" at Q1 while the shifters resolve near vdda = 0.74 V
-.option reltol=1e-4 chgtol=1e-13
+* rshunt (1e12 Ohm from every node, under 4 pA a node): while the core is off its
+* nodes float, and without it a Newton step can throw vbe1 far enough for Q1 to
+* evaluate to NaN ("timestep too small" at Q1 near vdda = 0.75 V)
+.option reltol=1e-4 chgtol=1e-13 rshunt=1e12
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) i(vsup) i(viref)
 tran 0.2u 200u 0 0.02u

@@ -16,8 +16,16 @@ to NaN. No integration setting alone removed it: gear, trapezoidal, a larger
 chgtol, abstol or trtol each mended some failing runs and broke others, and a
 small deck with Q1 alone did not reproduce it.
 
-Fix: the transient decks use the trapezoidal rule with chgtol=1e-13 and a time
-step held to 0.05 us (0.25 us on the 1 ms start-up ramp). The power-up deck,
-which the mismatch row runs on thirty samples, holds it to 0.02 us, which ran
-every failing sample found so far. A run that still stops is reported by
-signoff as a run with no value, never as a pass.
+Fix, first part: the transient decks use the trapezoidal rule with
+chgtol=1e-13 and a time step held to 0.05 us (0.25 us on the 1 ms start-up
+ramp); the power-up deck, which the mismatch row runs on thirty samples, holds
+it to 0.02 us. That mended the samples that had failed, but sample 18 of the
+next thirty-sample run stopped the same way at 2.29 us (vdda = 0.756 V), in the
+step where the vddd detector's output fell and the nine level shifters resolved.
+At that step every core node sat within a few mV of ground with every core
+device off, so the nodes around Q1 had almost no conductance to anything.
+
+Fix, second part: the transient decks also set rshunt=1e12, as the
+operating-point decks already did (1e12 Ohm from every node, under 4 pA a node
+at 3.6 V). Sample 18 then ran through and settled at 745.5 mV. A run that still
+stops is reported by signoff as a run with no value, never as a pass.
