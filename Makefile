@@ -43,7 +43,7 @@ headroom:
 	{ echo "$$(date -u +%F): make headroom (signoff sim $(REVIEW) headroom --corner CORNER), schematic"; \
 	  for corner in $(CORNERS); do \
 	    $(SIGNOFF) sim $(REVIEW) headroom --corner $$corner | sed -n 1p; \
-	    grep -v '^headroom:' build/signoff/review.sim.headroom/spec/headroom/$$corner/command.log | sed -n 1,12p; \
+	    grep -v '^headroom:' build/signoff/review.sim.headroom/spec/headroom/$$corner/command.log | awk 'NR <= 11 || NF > 4'; \
 	  done; \
 	} | tee doc/review/headroom.txt
 

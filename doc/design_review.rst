@@ -53,9 +53,11 @@ A run marked "owed by the corner work" is not made yet and stands in
      - The follower current sources have no room for a cascode at slow_cold.
      - medium
      - Each follower is fed by one long PMOS on vg with no cascode.
-     - ``make headroom``: every core and buffer device at least 0.1 V above
-       saturation at the three corners (doc/review/headroom.txt); loop_pm, psrr
-       and line at slow_cold in the signoff run.
+     - ``make headroom``: every core and buffer device at least 230 mV above
+       saturation at the three corners, worst the mirror tops at slow_cold
+       (doc/review/headroom.txt; switches, MOS capacitors and the inner sections
+       of series stacks are listed apart); loop_pm, psrr and line at slow_cold
+       in the signoff run.
    * - R5
      - The first core values missed the kit by 100 mV and 250 ppm/C, and a
        17.5 kOhm unit moved R3/R2 in steps of 0.5.
@@ -63,7 +65,8 @@ A run marked "owed by the corner work" is not made yet and stands in
      - One rppd unit of 14 squares (about 3.5 kOhm) for every resistor: R2 = 22,
        R3 = 104, R1 = 52 units, R4 = 69 2/3 units plus the trim segments, which
        puts code 16 at 750.5 mV at tt. R3/R2 was set by the recorded sweep.
-     - ``make r3sweep`` (doc/review/r3sweep.txt) and the power bench at code 16.
+     - ``make r3sweep`` (doc/review/r3sweep.txt: 31.1, 12.3 and 17.5 ppm/C at
+       R3 = 102, 104 and 106 units, tc bench at tt) and the power bench at code 16.
    * - R6
      - Bias branches built from unit devices overran the 30 uA budget.
      - medium

@@ -3,6 +3,12 @@
 A command bench of the review configuration: the whole macro settles from a
 supply ramp with the test buffer on and Vref selected, and the margin of each
 MOS device of those blocks is printed, worst first.
+
+Two kinds of device are listed apart and left out of the worst margin, since
+they work in the linear region by design: switches (gate on en or en_b) and
+devices used as capacitors (drain on source); and the inner sections of a
+series stack (one long gate split into sections of at most 10 um, sharing a
+gate), whose margin is that of the stack's drain-end section.
 """
 import os
 import re
@@ -16,16 +22,33 @@ from vref import spice  # noqa: E402
 
 BLOCKS = {"vref_core": "xtop.xcore", "vref_buffer": "xtop.xbuf"}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-DEVICE = re.compile(r"^(x\S+)\s+(?:\S+\s+){4}(sg13_hv_[np]mos)\b", re.I)
+DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_hv_[np]mos)\b", re.I)
+SWITCH_GATES = {"en", "en_b"}
 
 
 def devices(netlist, cell):
-    """MOS instances of one cell in the simulated netlist, with their kind."""
+    """MOS instances of one cell in the simulated netlist: (name, kind, role).
+
+    role is "" for a device judged, or why it is listed apart."""
     text = netlist.read_text()
     body = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", text)
     if not body:
         raise RuntimeError(f"{cell} is not in the netlist")
-    return [(match[1].lower(), match[2].lower()) for match in map(DEVICE.match, body[0].split("\n")) if match]
+    found = [match for match in map(DEVICE.match, body[0].split("\n")) if match]
+    result = []
+    for match in found:
+        name, drain, gate, source, kind = (group.lower() for group in match.groups())
+        if gate in SWITCH_GATES:
+            role = "switch"
+        elif drain == source:
+            role = "capacitor"
+        elif any(other[1].lower() != name and other[3].lower() == gate and other[4].lower() == drain
+                 and other[5].lower() == kind for other in found):
+            role = "stack, inner"
+        else:
+            role = ""
+        result.append((name, kind, role))
+    return result
 
 
 def main():
@@ -34,10 +57,11 @@ def main():
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     spice.spiceinit(folder, [models / name for name in OSDI])
 
-    probes = []
+    probes, roles = [], {}
     for cell, path in BLOCKS.items():
-        for name, kind in devices(netlist, cell):
+        for name, kind, role in devices(netlist, cell):
             probes.append(f"{path}.{name}.n{kind}")
+            roles[probes[-1]] = role
     saves = " ".join(f"@n.{probe}[vds] @n.{probe}[vdss]" for probe in probes)
     deck = "\n".join([
         "headroom review, whole macro from a ramp, buffer on, Vref selected",
@@ -69,12 +93,16 @@ def main():
     for probe in probes:
         vds = abs(data[f"@n.{probe}[vds]"][-1])
         vdss = abs(data[f"@n.{probe}[vdss]"][-1])
-        rows.append(((vds - vdss) * 1e3, probe.rsplit(".", 1)[0].removeprefix("xtop."), vds * 1e3, vdss * 1e3))
+        rows.append((roles[probe] != "", (vds - vdss) * 1e3, probe.rsplit(".", 1)[0].removeprefix("xtop."),
+                     vds * 1e3, vdss * 1e3, roles[probe]))
     rows.sort()
-    print(f"{'device':24} {'VDS mV':>8} {'VDSAT mV':>9} {'margin mV':>10}", file=sys.stderr)
-    for margin, name, vds, vdss in rows:
-        print(f"{name:24} {vds:8.0f} {vdss:9.0f} {margin:10.0f}", file=sys.stderr)
-    print(f"worst_margin_mv = {rows[0][0]:.1f}")
+    judged = [row for row in rows if not row[0]]
+    if not judged:
+        raise RuntimeError("no device left to judge")
+    print(f"{'device':24} {'VDS mV':>8} {'VDSAT mV':>9} {'margin mV':>10}  listed apart", file=sys.stderr)
+    for _, margin, name, vds, vdss, role in rows:
+        print(f"{name:24} {vds:8.0f} {vdss:9.0f} {margin:10.0f}  {role}", file=sys.stderr)
+    print(f"worst_margin_mv = {judged[0][1]:.1f}")
     return 0
 
 
