@@ -1,6 +1,7 @@
 * durable-vref start-up: pulls vg and vcas down until Q2 conducts
 
 * eight 10 um sections of the kick pull-up
+* 10 um is the longest gate the kit draws; at 0.35 um wide, forty sections give about 0.09 uA
 .subckt vref_startup_pullup drain gate source well
 XP1 drain gate p1 well sg13_hv_pmos w=0.35u l=10u
 XP2 p1 gate p2 well sg13_hv_pmos w=0.35u l=10u

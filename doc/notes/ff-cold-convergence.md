@@ -5,7 +5,7 @@ core resistor strings and failed gmin and source stepping, and the tc bench's
 sweep from -40 C took minutes per corner.
 
 Fix: the operating-point decks set rshunt=1e12 (under 1 pA at any core node).
-On the line bench at fast_hot and -40 C this moved Vref by 0.03 mV against a run
+On the line bench at fast_hot and -40 C (schematic) this moved Vref by 0.03 mV against a run
 that converged with node sets instead.
 
 The power-up transients stopped with "timestep too small" at Q1 in a few runs
@@ -27,5 +27,7 @@ device off, so the nodes around Q1 had almost no conductance to anything.
 
 Fix, second part: the transient decks also set rshunt=1e12, as the
 operating-point decks already did (1e12 Ohm from every node, under 4 pA a node
-at 3.6 V). Sample 18 then ran through and settled at 745.5 mV. A run that still
+at 3.6 V). Sample 18 then ran through and settled at 745.5 mV, and all thirty samples
+ran (signoff sim signoff/vref.toml mismatch --corner tt, schematic, sigma
+7.59 mV). A run that still
 stops is reported by signoff as a run with no value, never as a pass.

@@ -8,4 +8,5 @@ offset.
 
 Fix: a 2:1 ratio, which releases at 32 to 47 mV of R2 drop, 64 to 83% of the
 operating current, still 25 to 41% of the operating current above the end of
-the dead band at every corner.
+the dead band at the three corners (make deadband, schematic,
+doc/review/deadband.txt).
