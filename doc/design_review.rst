@@ -85,8 +85,9 @@ A run marked "owed by the corner work" is not made yet and stands in
    * - R8
      - The noise stretch row misses as budgeted.
      - low (stretch)
-     - Not fixed yet: the followers and their current sources dominate with
-       flicker noise.
+     - Not fixed yet: 567 nV/rtHz at tt in the sign-off run, where the
+       followers (217 nV/rtHz each), the branch B mirror top (200) and the input
+       pair (168 each) dominate.
      - The noise bench prints the largest contributions; the miss stands in
        ``signoff/pending``.
    * - L1
@@ -122,8 +123,9 @@ A run marked "owed by the corner work" is not made yet and stands in
      - ``selft=0`` on every instance.
      - Every bench.
    * - L7
-     - Q2 runs below the card's VBE range above 27 C, and some gates see more
-       than 3.3 V at 3.6 V.
+     - Q2 runs below the card's VBE range (0.65 V) above about -10 C and Q1
+       above about 40 C (tc sweeps of the sign-off run), and some gates see
+       more than 3.3 V at 3.6 V.
      - low
      - Stated in the datasheet.
      - Datasheet.

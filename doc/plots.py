@@ -14,6 +14,8 @@ import numpy as np  # noqa: E402
 
 RUN = Path("build/signoff/vref/spec/tc")
 CORNERS = ["tt", "slow_cold", "fast_hot"]
+# each corner's process and supply, swept over the whole temperature range
+LABELS = {"tt": "tt, 3.3 V", "slow_cold": "ss, wcs passives, 2.5 V", "fast_hot": "ff, bcs passives, 3.6 V"}
 
 
 def sweep(corner):
@@ -28,7 +30,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner in CORNERS:
         temps, millivolts = sweep(corner)
-        axes.plot(temps, millivolts, label=corner)
+        axes.plot(temps, millivolts, label=LABELS[corner])
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("Vref (mV)")
     axes.set_title("Vref over temperature at the trimmed code (schematic)")

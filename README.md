@@ -3,7 +3,7 @@
 durable-vref is a 750 mV bandgap voltage and current reference macro in IHP
 SG13G2 for a CMOS image-sensor chip. It runs from a 2.5 to 3.6 V analog supply
 on the kit's 3.3 V devices, stays flat from -40 to 125 C, sources a matching
-bias current of about 2.8 uA, and has a test path through which the production
+bias current (2.83 uA at tt, idd bench of the sign-off run under Results, schematic), and has a test path through which the production
 tester reads internal nodes and sets a 5-bit trim.
 
 The core is a current-summing bandgap. Q1 (two npn13G2 units at 2I) and Q2
@@ -34,7 +34,7 @@ vbe1 and drives the gates of a wide-swing cascode PMOS mirror.
 | vdda, vss | supply | 2.5 to 3.6 V | analog supply and ground (substrate) |
 | vddd | supply | 1.08 to 1.32 V | level-shifter inputs |
 | vref | out | vdda | 750 mV into 5 pF and a reference buffer's gate |
-| iref | out | vdda | about 2.8 uA sourced (Vref/R4) |
+| iref | out | vdda | 2.83 uA sourced at tt (Vref/R4; sign-off run, schematic) |
 | atest | out | vdda | test buffer output to the tester pin |
 | trim[4:0] | in | vddd | trim code, 16 is the untrimmed default |
 | sel_vref, sel_vbe1, sel_ptat | in | vddd | test mux channel, at most one high |
@@ -45,7 +45,39 @@ its digital inputs do.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (with estimated wire loads), in one
+run: `signoff run signoff/vref.toml`, called by `make check` in `.ci/run` on a
+clean clone of commit f933959 on 2026-12-25 (verdict SIGNOFF OPEN: what failed
+is all on `signoff/pending`). The table is copied from that run's
+`spec/table.md`. No figure comes from an extracted layout or from the model,
+neither of which exists yet. Rows marked not measured have no bench yet: the
+model, the tester procedure and the test-access controller.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 750.56 | mV | tt | 750.56 | 750.56 | met on the schematic |
+| Vref at 27 C with the trim code that the search finds | at least 748, at most 752 | 751.37 | mV | fast_hot | 750.56 | 751.37 | met on the schematic |
+| Vref at the untrimmed code 16 less Vref at code 0 | at least 46 | 51.801 | mV | fast_hot | 51.801 | 52.684 | met on the schematic |
+| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 48.58 | mV | fast_hot | 48.58 | 49.393 | met on the schematic |
+| largest step between adjacent trim codes | at most 3.5 | 3.2955 | mV | slow_cold | 3.2402 | 3.2955 | met on the schematic |
+| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.774 | ppm/C | fast_hot | 12.266 | 21.774 | met on the schematic |
+| untrimmed Vref sigma under mismatch | at most 15 | 7.5909 | mV | tt, sigma of 30 samples | 7.5909 | 7.5909 | met on the schematic |
+| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.45732 | mV | slow_cold temp=-40 | 0.072834 | 0.45732 | met on the schematic |
+| supply rejection at 10 kHz | at least 40 | 49.972 | dB | slow_cold | 49.972 | 50.461 | met on the schematic |
+| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 14.374 | us | fast_hot ramp_us=10 | 0 | 14.374 | met on the schematic |
+| buffer output against the selected node, worst channel | at most 2 | 0.0977 | mV | slow_cold | 0.039704 | 0.0977 | met on the schematic |
+| vdda current, test buffer off | at most 30 | 18.809 | uA | tt | 18.809 | 18.809 | met on the schematic |
+| phase margin of the error-amplifier loop | at least 45 | 79.798 | deg | slow_cold | 79.798 | 82.409 | met on the schematic |
+| phase margin of the test buffer into the tester pin | at least 45 | 55.529 | deg | fast_hot | 55.529 | 66.776 | met on the schematic |
+| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
+| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 |  | mV |  |  |  | not measured |
+| self-checking bench of the test-access controller | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| temperature coefficient at typical | at most 30 | 12.266 | ppm/C | tt | 12.266 | 12.266 | met on the schematic (stretch) |
+| Vref noise at 10 kHz, from .noise | at most 300 | 669.18 | nV/rtHz | fast_hot | 504.91 | 669.18 | missed on the schematic (stretch) |
 
 ## Running it
 

@@ -7,8 +7,8 @@ test path lets the production tester read Vref, VBE1 and the PTAT node through
 a unity-gain buffer on the atest pin.
 
 Every figure on this page comes from the schematic (with estimated wire loads),
-from the sign-off run named in the table, unless it says otherwise. The core has
-not been drawn yet, so no figure comes from an extracted layout.
+from the sign-off run named under Results, unless it names another run. The core
+has not been drawn yet, so no figure comes from an extracted layout.
 
 ## How it works
 
@@ -34,17 +34,28 @@ to vdda sets the dominant pole and makes vg follow the supply.
 
 The start-up circuit pulls vg and vcas down until Q2 conducts. It compares vb
 with ptat through a PMOS pair with a 2:1 width ratio and lets go once the drop
-across R2 passes 30 to 50 mV. This lies well above the dead band in which the
-core can balance at low current with both diodes off (see the design review).
-After release it draws about 0.2 uA.
+across R2 passes 32 to 47 mV, 64 to 83% of the operating current over the
+three corners (`make deadband`, doc/review/deadband.txt). This lies 25 to 41% of
+the operating current above the dead band in which the core can balance at low
+current with both diodes off (see the design review). After release it draws
+0.21 uA at tt (idd bench).
+
+The supply current at tt is 18.8 uA with the test buffer off (idd bench): 5.65 uA
+in branch A, 2.83 uA in each of branch B, the Vref branch and the iref branch,
+1.44 uA in the amplifier's followers, 1.52 uA in its tail, 0.74 uA each in the
+tail reference and the vcas bias, 0.21 uA in the start-up and 0.03 uA in the
+rest.
 
 ## Trim and test access
 
 | Code | Effect |
 |---|---|
-| 16 | untrimmed default, 750.5 mV at tt |
-| 0 | about 52 mV below code 16 |
-| 31 | about 49 mV above code 16 |
+| 16 | untrimmed default, 750.56 mV at tt (power bench) |
+| 0 | 51.8 to 52.7 mV below code 16 over the three corners (trim bench) |
+| 31 | 48.6 to 49.4 mV above code 16 over the three corners (trim bench) |
+
+The steps from code 7 to 8 and from 15 to 16 are 3.21 to 3.29 mV, and no step
+exceeds 3.30 mV (trim bench, three corners).
 
 Each trim bit inserts a segment of R4 when high. A segment is three parallel
 strings of 2^k units, so the LSB is a third of a unit (about 0.44% of R4), built
@@ -58,7 +69,39 @@ current when disabled, and its output floats.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (with estimated wire loads), in one
+run: `signoff run signoff/vref.toml`, called by `make check` in `.ci/run` on a
+clean clone of commit f933959 on 2026-12-25 (verdict SIGNOFF OPEN: what failed
+is all on `signoff/pending`). The table is copied from that run's
+`spec/table.md`. No figure comes from an extracted layout or from the model,
+neither of which exists yet. Rows marked not measured have no bench yet: the
+model, the tester procedure and the test-access controller.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 750.56 | mV | tt | 750.56 | 750.56 | met on the schematic |
+| Vref at 27 C with the trim code that the search finds | at least 748, at most 752 | 751.37 | mV | fast_hot | 750.56 | 751.37 | met on the schematic |
+| Vref at the untrimmed code 16 less Vref at code 0 | at least 46 | 51.801 | mV | fast_hot | 51.801 | 52.684 | met on the schematic |
+| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 48.58 | mV | fast_hot | 48.58 | 49.393 | met on the schematic |
+| largest step between adjacent trim codes | at most 3.5 | 3.2955 | mV | slow_cold | 3.2402 | 3.2955 | met on the schematic |
+| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.774 | ppm/C | fast_hot | 12.266 | 21.774 | met on the schematic |
+| untrimmed Vref sigma under mismatch | at most 15 | 7.5909 | mV | tt, sigma of 30 samples | 7.5909 | 7.5909 | met on the schematic |
+| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.45732 | mV | slow_cold temp=-40 | 0.072834 | 0.45732 | met on the schematic |
+| supply rejection at 10 kHz | at least 40 | 49.972 | dB | slow_cold | 49.972 | 50.461 | met on the schematic |
+| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 14.374 | us | fast_hot ramp_us=10 | 0 | 14.374 | met on the schematic |
+| buffer output against the selected node, worst channel | at most 2 | 0.0977 | mV | slow_cold | 0.039704 | 0.0977 | met on the schematic |
+| vdda current, test buffer off | at most 30 | 18.809 | uA | tt | 18.809 | 18.809 | met on the schematic |
+| phase margin of the error-amplifier loop | at least 45 | 79.798 | deg | slow_cold | 79.798 | 82.409 | met on the schematic |
+| phase margin of the test buffer into the tester pin | at least 45 | 55.529 | deg | fast_hot | 55.529 | 66.776 | met on the schematic |
+| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
+| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 |  | mV |  |  |  | not measured |
+| self-checking bench of the test-access controller | at most 0 |  |  |  |  |  | not measured |
+| unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| temperature coefficient at typical | at most 30 | 12.266 | ppm/C | tt | 12.266 | 12.266 | met on the schematic (stretch) |
+| Vref noise at 10 kHz, from .noise | at most 300 | 669.18 | nV/rtHz | fast_hot | 504.91 | 669.18 | missed on the schematic (stretch) |
 
 ## Operating conditions and limits
 
@@ -71,8 +114,9 @@ RESULTS_TABLE
 | iref load | diode-connected HV NMOS (the compliance range is not measured yet) |
 | atest load | 50 pF in parallel with 1 MOhm |
 
-Q2 runs below the model card's stated VBE range (0.65 V) above about 27 C, where
-its VBE falls to 0.42 V at 125 C; its model there is an extrapolation. At
+The npn13G2 card states a VBE range down to 0.65 V. In the tc sweeps of the
+sign-off run Q2 falls below it above -15 to -10 C and Q1 above 40 to 45 C, and
+Q2's VBE reaches 0.42 to 0.43 V at 125 C, so the model there is an extrapolation. At
 vdda = 3.6 V the gates of the level-shifter outputs and the trim switches see
 more than the kit's 3.3 V rating of the HV devices.
 
@@ -80,5 +124,8 @@ more than the kit's 3.3 V rating of the HV devices.
 
 ![Vref over temperature](vref_temperature.png)
 
-Vref over -40 to 125 C at the code that the tc bench's search finds at each
-corner (schematic). The file is written by `doc/plots.py` from the sign-off run.
+Vref over -40 to 125 C at the code that the tc bench's search finds for each
+process corner at its supply (schematic, the sign-off run named under Results).
+The file is generated by `doc/plots.py` from that run's tc sweeps. On the 1 ms
+supply ramp Vref has settled before vdda reaches 2.5 V at every corner, so the
+start-up bench prints 0 us there.
