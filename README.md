@@ -3,8 +3,9 @@
 durable-vref is a 750 mV bandgap voltage and current reference macro in IHP
 SG13G2 for a CMOS image-sensor chip. It runs from a 2.5 to 3.6 V analog supply
 on the kit's 3.3 V devices, stays flat from -40 to 125 C, sources a matching
-bias current (2.83 uA at tt, idd bench of the sign-off run under Results, schematic), and has a test path through which the production
-tester reads internal nodes and sets a 5-bit trim.
+bias current (2.83 uA at tt, idd bench of the sign-off run under Results,
+schematic), and has a test path through which the production tester reads
+internal nodes and sets a 5-bit trim.
 
 The core is a current-summing bandgap. Q1 (two npn13G2 units at 2I) and Q2
 (twenty units at I) give dVBE = VT ln 20 across R2, R3 carries VBE1, and the sum
