@@ -20,11 +20,10 @@ Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0
 Vbuf_en buf_en_s 0 0
 
-* with the default chgtol and longer steps, some runs stop with "timestep too
-* small" at Q1 while the core is still off
-* rshunt (1e12 Ohm from every node, under 4 pA a node): while the core is off its
-* nodes float, and without it a Newton step can throw vbe1 far enough for Q1 to
-* evaluate to NaN ("timestep too small" at Q1 near vdda = 0.75 V)
+* chgtol, the held time step and rshunt (1e12 Ohm from every node, under 4 pA a
+* node) keep ngspice from stopping with "timestep too small" at Q1 while the core
+* is still off and its nodes float (design note "Convergence of the operating point
+* and of the power-up transients")
 .option reltol=1e-4 chgtol=1e-13 rshunt=1e12
 .control
 save i(vsup) v(xtop.vb) v(xtop.ptat)

@@ -5,7 +5,9 @@ The plan of durable-vref was reviewed before any circuit was drawn, by working
 concrete cases through it at the worst corner. Each finding below has its failing
 case, its severity, the fix that the design carries, and the run that covers it.
 A run marked "owed by the corner work" is not made yet and stands in
-``signoff/pending``. Figures quoted here come from the schematic.
+``signoff/pending``. Figures in the failing cases come from the review of the
+plan, worked by hand from the kit's model cards; figures in the last column come
+from the schematic runs named there.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +49,9 @@ A run marked "owed by the corner work" is not made yet and stands in
      - The time origin is the ramp time scaled by 2.5 V over the corner's vdda,
        and settle_us is printed only when Vref after 200 us of flat supply lies
        within 720 to 780 mV.
-     - ``benches/startup.sp``. The planted fault that removes the start-up
-       pull-down is owed with the fault work.
+     - ``benches/startup.sp``, and the planted fault
+       ``tests/faults/startup_no_pulldown.patch``, which removes the start-up
+       pull-down and must fail the startup row (it does in the sign-off run).
    * - R4
      - The follower current sources have no room for a cascode at slow_cold.
      - medium

@@ -2,7 +2,7 @@
 
 durable-vref is a 750 mV bandgap voltage reference with a matching bias-current
 output, for IHP SG13G2 on a 2.5 to 3.6 V analog supply. It uses the kit's 3.3 V
-devices only. A 5-bit trim on R4 sets the level in steps of about 3.2 mV, and a
+devices only. A 5-bit trim on R4 sets the level in steps of 3.21 to 3.30 mV (trim bench), and a
 test path lets the production tester read Vref, VBE1 and the PTAT node through
 a unity-gain buffer on the atest pin.
 
@@ -14,7 +14,9 @@ has not been drawn yet, so no figure comes from an extracted layout.
 
 Two npn13G2 stacks set the temperature behaviour. Q1 is two unit devices carrying
 twice the branch current, Q2 is twenty units carrying the branch current, so the
-current density ratio is 20 and dVBE = VT ln 20, about 79 mV at 27 C. The error
+current density ratio is 20 and dVBE = VT ln 20, 77.5 mV at 27 C by the formula
+(79.1 mV across R2 at tt in the power bench, with the devices' own ideality and
+base currents). The error
 amplifier forces vb to equal vbe1. The current through R2 is then dVBE/R2 (PTAT)
 and the current through R3 is VBE1/R3 (CTAT). Their sum flows in every mirror
 branch, and the output branch drops it across R4:
@@ -22,12 +24,13 @@ branch, and the output branch drops it across R4:
     Vref = R4 (VBE1/R3 + VT ln 20 / R2)
 
 R1 = R3/2 across Q1 makes branch A carry the same split as branch B. All
-resistors are strings of one 14-square rppd unit (about 3.5 kOhm): R2 = 22,
+resistors are strings of one 14-square rppd unit (about 3.5 kOhm at the kit's
+nominal sheet resistance): R2 = 22,
 R3 = 104, R1 = 52 units, and R4 = 69 2/3 units plus the trim segments. Since only
 ratios of the same unit appear in Vref, the resistor's own temperature
 coefficient and its contact heads cancel.
 
-The amplifier lifts vbe1 and vb by about 0.8 V with PMOS source followers so
+The amplifier lifts vbe1 and vb by a PMOS gate-source voltage with source followers so
 that its NMOS input pair stays saturated at -40 C and 2.5 V. Its output drives
 the gates of a wide-swing cascode PMOS mirror, and a 2 pF MIM capacitor from vg
 to vdda sets the dominant pole and makes vg follow the supply.
@@ -58,7 +61,7 @@ The steps from code 7 to 8 and from 15 to 16 are 3.21 to 3.29 mV, and no step
 exceeds 3.30 mV (trim bench, three corners).
 
 Each trim bit inserts a segment of R4 when high. A segment is three parallel
-strings of 2^k units, so the LSB is a third of a unit (about 0.44% of R4), built
+strings of 2^k units, so the LSB is a third of a unit (0.44% of the 75 units of R4 at code 16), built
 with the same width and head share as the rest of R4. Each segment is shorted by
 an HV NMOS switch at the ground end whose on-resistance is at most a fortieth of
 the segment at slow_cold.
