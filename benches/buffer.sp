@@ -9,9 +9,8 @@ durable-vref test buffer loop gain
 .include benches/harness.sp
 
 * vref_top with the inn-atest join opened
-XCORE vdda 0 vg vg vcas vbe1 vb ptat vref iref vref_core
+XCORE vdda 0 vg vg vcas vbe1 vb ptat vref iref t0 t1 t2 t3 t4 vref_core
 XSTART vdda 0 vg vcas vb ptat vref_startup
-XTRIM vref 0 t0 t1 t2 t3 t4 vref_trim
 XVDET vdda vddd 0 absent vref_vdet
 XLS0 vdda vddd 0 trim0 absent 0 tr0 t0 vref_lshift
 XLS1 vdda vddd 0 trim1 absent 0 tr1 t1 vref_lshift

@@ -1,6 +1,8 @@
 durable-vref supply current, test buffer off
-* Idle current from a transient (an operating point can leave the shifters'
-* latches metastable), with the current of each branch beside the total.
+* Idle current from a transient, since an operating point can leave the
+* shifters' latches metastable. The branch breakdown is a review run on the
+* schematic (benches/review/branches.sp), because the extracted core renumbers
+* its devices.
 
 .include cells/vref_top.spice
 .include benches/harness.sp
@@ -22,58 +24,20 @@ Vbuf_en buf_en_s 0 0
 
 * chgtol, the held time step and rshunt (1e12 Ohm from every node, under 4 pA a
 * node) keep ngspice from stopping with "timestep too small" at Q1 while the core
-* is still off and its nodes float (design note "Convergence of the operating point
-* and of the power-up transients")
-.option reltol=1e-4 chgtol=1e-13 rshunt=1e12
+* is still off and its nodes float. Gear integration: under the trapezoidal rule
+* Q1 still stopped some mismatch samples at -40 C as the core left its
+* zero-current state (design note "Convergence of the operating point and of the
+* power-up transients").
+.option reltol=1e-4 chgtol=1e-13 rshunt=1e12 method=gear
 .control
 save i(vsup) v(xtop.vb) v(xtop.ptat)
-+ @n.xtop.xcore.xmta1.nsg13_hv_pmos[ids] @n.xtop.xcore.xmta2.nsg13_hv_pmos[ids]
-+ @n.xtop.xcore.xmtb.nsg13_hv_pmos[ids] @n.xtop.xcore.xmtr.nsg13_hv_pmos[ids]
-+ @n.xtop.xcore.xmti.nsg13_hv_pmos[ids]
-+ @n.xtop.xcore.xmsa.nsg13_hv_pmos[ids] @n.xtop.xcore.xmsb.nsg13_hv_pmos[ids]
-+ @n.xtop.xcore.xmsr.nsg13_hv_pmos[ids] @n.xtop.xcore.xmpc1.nsg13_hv_pmos[ids]
-+ @n.xtop.xcore.xmla.nsg13_hv_pmos[ids] @n.xtop.xcore.xmlb.nsg13_hv_pmos[ids]
-+ @n.xtop.xstart.xmt1.nsg13_hv_pmos[ids] @n.xtop.xstart.xmk1.xp1.nsg13_hv_pmos[ids]
 tran 0.2u 300u 0 0.05u
 meas tran idd_avg avg i(vsup) from=280u to=300u
 meas tran vb_avg avg v(xtop.vb) from=280u to=300u
 meas tran vptat_avg avg v(xtop.ptat) from=280u to=300u
-meas tran i_a1 avg @n.xtop.xcore.xmta1.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_a2 avg @n.xtop.xcore.xmta2.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_b avg @n.xtop.xcore.xmtb.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_r avg @n.xtop.xcore.xmtr.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_i avg @n.xtop.xcore.xmti.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_sa avg @n.xtop.xcore.xmsa.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_sb avg @n.xtop.xcore.xmsb.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_sr avg @n.xtop.xcore.xmsr.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_pc avg @n.xtop.xcore.xmpc1.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_la avg @n.xtop.xcore.xmla.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_lb avg @n.xtop.xcore.xmlb.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_st avg @n.xtop.xstart.xmt1.nsg13_hv_pmos[ids] from=280u to=300u
-meas tran i_kick avg @n.xtop.xstart.xmk1.xp1.nsg13_hv_pmos[ids] from=280u to=300u
 let idd_ua = -idd_avg * 1e6
-let core_a_ua = abs(i_a1 + i_a2) * 1e6
-let core_b_ua = abs(i_b) * 1e6
-let vref_branch_ua = abs(i_r) * 1e6
-let iref_branch_ua = abs(i_i) * 1e6
-let followers_ua = abs(i_sa + i_sb) * 1e6
-let tail_ref_ua = abs(i_sr) * 1e6
-let vcas_ua = abs(i_pc) * 1e6
-let amp_tail_ua = abs(i_la + i_lb) * 1e6
-let startup_ua = (abs(i_st) + abs(i_kick)) * 1e6
-let rest_ua = idd_ua - core_a_ua - core_b_ua - vref_branch_ua - iref_branch_ua - followers_ua - tail_ref_ua - vcas_ua - amp_tail_ua - startup_ua
 if vb_avg - vptat_avg > 0.03
   echo "idd_ua = $&idd_ua"
-  echo "core_a_ua = $&core_a_ua"
-  echo "core_b_ua = $&core_b_ua"
-  echo "vref_branch_ua = $&vref_branch_ua"
-  echo "iref_branch_ua = $&iref_branch_ua"
-  echo "followers_ua = $&followers_ua"
-  echo "tail_ref_ua = $&tail_ref_ua"
-  echo "vcas_ua = $&vcas_ua"
-  echo "amp_tail_ua = $&amp_tail_ua"
-  echo "startup_ua = $&startup_ua"
-  echo "rest_ua = $&rest_ua"
 else
   echo "core in its zero-current state: no figure"
 end

@@ -34,10 +34,11 @@ def required_file(name):
     return Path(value).resolve()
 
 
-def netlist(header, cells, top):
+def netlist(header, cells, extra, top):
     lines = [
         f".include {header}",
         f".include {cells}",
+        *[f".include {path}" for path in extra],
         f".include {top}",
         f".include {ROOT / 'benches' / 'harness.sp'}",
         "XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top",
@@ -83,12 +84,19 @@ def main():
     top = ROOT / "cells" / "vref_top.spice"
     if not top.is_file():
         raise RuntimeError(f"{top} is missing")
+
+    # Schematic cells that the netlist does not hold, named on the command line
+    # by a configuration that draws only some of them.
+    extra = [(ROOT / name).resolve() for name in sys.argv[1:]]
+    for path in extra:
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing")
     note(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, work folder {folder}")
 
     # The OSDI models must be loaded before the decks are read, so they go in a
     # start-up file beside the decks, built on the one that signoff provides.
     spice.spiceinit(folder, [models / name for name in OSDI])
-    body = netlist(header, cells, top)
+    body = netlist(header, cells, extra, top)
 
     # deck 1, once for each code that the search asks for, at 27 C
     def measure(code):

@@ -1,4 +1,4 @@
-* durable-vref core: current-summing bandgap, cascode mirror and error amplifier
+* durable-vref core: current-summing bandgap, cascode mirror, error amplifier, R4 and its trim
 
 * resistor unit and its strings
 * Every core resistor is a string of this one unit (14 squares), so R1 is exactly
@@ -37,7 +37,7 @@ X1 a m vss vref_core_r32
 X2 m b vss vref_core_r32
 .ends vref_core_r64
 
-.subckt vref_core vdda vss vamp vg vcas vbe1 vb ptat vref iref
+.subckt vref_core vdda vss vamp vg vcas vbe1 vb ptat vref iref t0 t1 t2 t3 t4
 
 * mirror tops: large, since output-branch mismatch goes straight into Vref
 XMTA1 ma1 vg vdda vdda sg13_hv_pmos w=8u l=8u
@@ -132,12 +132,43 @@ XMPC4 vcas vcas pc3 vdda sg13_hv_pmos w=2u l=10u
 * dominant pole on vg; to vdda so that vg follows the supply
 XCC vamp vdda cap_cmim w=36u l=36u
 
-* wire estimates
-CWG vamp vss 5f
-CWC vcas vss 5f
-CWA vbe1 vss 5f
-CWB vb vss 5f
-CWP ptat vss 5f
-CWF fa vss 2f
-CWE fb vss 2f
+* R4: 69 2/3 units, 69 in series and a fixed piece of two thirds (three
+* strings of two in parallel), which centres code 16 on 750 mV at tt
+XR4A vref r4a vss vref_core_r32
+XR4B r4a r4b vss vref_core_r32
+XR4C r4b r4c vss vref_core_r4
+XR4D r4c r4d vss vref_core_r1
+XR4E r4d n4 vss vref_core_r2
+XR4F r4d n4 vss vref_core_r2
+XR4G r4d n4 vss vref_core_r2
+
+* trim segments at the ground end of R4
+* Segment k is three strings of 2^k units in parallel, so the LSB is a third of
+* a unit and every segment keeps the unit's width and head share.
+XS4A n4 n3 vss vref_core_r16
+XS4B n4 n3 vss vref_core_r16
+XS4C n4 n3 vss vref_core_r16
+XS3A n3 n2 vss vref_core_r8
+XS3B n3 n2 vss vref_core_r8
+XS3C n3 n2 vss vref_core_r8
+XS2A n2 n1 vss vref_core_r4
+XS2B n2 n1 vss vref_core_r4
+XS2C n2 n1 vss vref_core_r4
+XS1A n1 n0 vss vref_core_r2
+XS1B n1 n0 vss vref_core_r2
+XS1C n1 n0 vss vref_core_r2
+XS0A n0 vss vss vref_core_r1
+XS0B n0 vss vss vref_core_r1
+XS0C n0 vss vss vref_core_r1
+
+* trim switches; tk high shorts segment k
+* Ron under a sixtieth of its segment at slow_cold with 2.4 V on the gate and
+* under a fortieth at fast_hot. Width halves per bit, so every switch keeps the
+* same share of its segment. The smallest segments sit at the ground end, where
+* Vgs is largest.
+XN4 n4 t4 n3 vss sg13_hv_nmos w=5u l=0.5u
+XN3 n3 t3 n2 vss sg13_hv_nmos w=10u l=0.5u
+XN2 n2 t2 n1 vss sg13_hv_nmos w=20u l=0.5u ng=2
+XN1 n1 t1 n0 vss sg13_hv_nmos w=40u l=0.5u ng=4
+XN0 n0 t0 vss vss sg13_hv_nmos w=80u l=0.5u ng=8
 .ends vref_core

@@ -3,12 +3,10 @@
 .subckt vref_top vdda vss vddd vref iref atest trim0 trim1 trim2 trim3 trim4
 + sel_vref sel_vbe1 sel_ptat buf_en
 
-* bandgap core with start-up
-XCORE vdda vss vg vg vcas vbe1 vb ptat vref iref vref_core
+* bandgap core with R4 and its trim, and the start-up
+* tk high shorts trim segment k, so trim bit k high inserts it
+XCORE vdda vss vg vg vcas vbe1 vb ptat vref iref t0 t1 t2 t3 t4 vref_core
 XSTART vdda vss vg vcas vb ptat vref_startup
-
-* R4 and trim; tk high shorts segment k, so trim bit k high inserts it
-XTRIM vref vss t0 t1 t2 t3 t4 vref_trim
 
 * vddd-absent detector and level shifters
 * While vddd is missing every shifter is forced to a safe state: code 16

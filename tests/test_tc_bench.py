@@ -35,7 +35,7 @@ def test_code_bits_go_to_their_own_sources(bench):
 
 
 def test_netlist_follows_the_bench_conventions(bench):
-    text = bench.netlist(Path("/h.spice"), Path("/c.spice"), Path("/t.spice"))
+    text = bench.netlist(Path("/h.spice"), Path("/c.spice"), [], Path("/t.spice"))
     lines = text.split("\n")
     assert lines[:3] == [".include /h.spice", ".include /c.spice", ".include /t.spice"]
     assert lines[3].startswith(".include ") and lines[3].endswith("benches/harness.sp")
@@ -44,6 +44,13 @@ def test_netlist_follows_the_bench_conventions(bench):
     assert any(line.startswith("XTOP vdda 0 vddd vref iref atest trim0") and line.endswith(" vref_top") for line in lines)
     for name in bench.INPUTS:
         assert f"V{name} {name}_s 0 dc 0" in lines
+
+
+def test_schematic_cells_go_between_the_netlist_and_the_top(bench):
+    extra = [Path("/startup.spice"), Path("/mux.spice")]
+    lines = bench.netlist(Path("/h.spice"), Path("/c.spice"), extra, Path("/t.spice")).split("\n")
+    assert lines[:5] == [".include /h.spice", ".include /c.spice", ".include /startup.spice",
+                         ".include /mux.spice", ".include /t.spice"]
 
 
 def test_harness_feeds_every_input_through_1k():

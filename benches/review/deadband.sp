@@ -3,9 +3,8 @@ durable-vref open-loop dead band and start-up release
 * current to past the operating point. The core's restoring signal vbe1 - vb is
 * read beside the start-up's release (kick falling through half the supply).
 
-XCORE vdda 0 vamp vg vcas vbe1 vb ptat vref iref vref_core
+XCORE vdda 0 vamp vg vcas vbe1 vb ptat vref iref vdda vdda vdda vdda 0 vref_core
 XSTART vdda 0 vg vcas vb ptat vref_startup
-XTRIM vref 0 vdda vdda vdda vdda 0 vref_trim
 XMIL iref iref 0 0 sg13_hv_nmos w=2u l=2u
 
 Vsup vdda 0 DC {vdd}

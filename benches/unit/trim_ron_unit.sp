@@ -1,4 +1,4 @@
-vref_trim switch on-resistance and off leakage
+vref_core trim switch on-resistance and off leakage
 
 * mirror output branch
 Iref 0 vref 2.7u
@@ -10,7 +10,10 @@ Vt2 t2 0 {vdd-0.1}
 Vt3 t3 0 {vdd-0.1}
 Vt4 t4 0 {vdd-0.1}
 
-XDUT vref 0 t0 t1 t2 t3 t4 vref_trim
+* the core with its mirror held off (vg at vdda), so Iref alone feeds R4
+Vsup vdda 0 {vdd}
+XDUT vdda 0 vdda vdda vcas vbe1 vb ptat vref iref t0 t1 t2 t3 t4 vref_core
+.option rshunt=1e12
 
 .control
 * code 0: every switch on, each carrying most of Iref

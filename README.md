@@ -21,7 +21,7 @@ vbe1 and drives the gates of a wide-swing cascode PMOS mirror.
  vcas ─┤ cas x2     ├ cas      ├ cas      ├ cas      │              │
        │ 2I         │ I        │ I        │ I
      vbe1          vb        vref       iref ──► sensor bias
-       ├─ Q1 x2     ├─ R3      └─ R4 + trim[4:0] (vref_trim)
+       ├─ Q1 x2     ├─ R3      └─ R4 + trim[4:0]
        └─ R1        └─ R2 ─ ptat ─ Q2 x20
    vbe1, vb ─► PMOS followers ─► NMOS pair ─► vg          vref_startup: pulls vg, vcas down until Q2 conducts
    vref | vbe1 | ptat ─► vref_mux ─► vref_buffer ─► atest (tester pin)
@@ -90,7 +90,7 @@ whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that what
 failed is all on the list of open items in `signoff/pending`.
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib
+python3 -m pip install numpy scipy pytest matplotlib klayout
 make check
 ```
 
@@ -103,7 +103,7 @@ design-review runs recorded in `doc/review/`.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one block a file: vref_core, vref_startup, vref_trim, vref_lshift, vref_vdet, vref_mux, vref_buffer, and vref_top, which wires them |
+| cells/ | one block a file: vref_core (with R4 and its trim), vref_startup, vref_lshift, vref_vdet, vref_mux, vref_buffer, and vref_top, which wires them |
 | benches/ | ngspice decks, the tc command bench, review runs and block unit benches |
 | vref/ | Python: box-method TC, trim search, ngspice helpers, noise breakdown |
 | signoff/ | the configuration, the locked limits and the list of open items |
