@@ -31,3 +31,11 @@ at 3.6 V). Sample 18 then ran through and settled at 745.5 mV, and all thirty sa
 ran (signoff sim signoff/vref.toml mismatch --corner tt, schematic, sigma
 7.59 mV). A run that still
 stops is reported by signoff as a run with no value, never as a pass.
+
+Later, startup runs at slow_cold on 30 mismatch samples with other seeds
+stopped ngspice in 2 of 30 runs on the 10 us ramp ("timestep too small" at Q1
+at 14.1 us, as the start-up pulled vcas down and the core began to conduct).
+With rshunt in place, gear integration ran the same deck through, so every
+transient deck now sets `method=gear` beside rshunt and chgtol. The startup
+bench on 30 fixed-seed samples at slow_cold and fast_hot on both ramps is the
+recorded run `make startup_mismatch` (doc/review/startup_mismatch.txt).
