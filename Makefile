@@ -7,13 +7,33 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: power check test signoff review deadband headroom r3sweep units clean
+.PHONY: power check test layout pex signoff review deadband headroom r3sweep branches units clean \
+	startup_mismatch sigma120 sequencing_mismatch trim_extremes crossings
 
 # typical power-up: Vref, iref and supply current
 power:
 	$(SIGNOFF) sim signoff/vref.toml power --corner tt | grep -E '^power|row function_tt'
 
-check: test signoff
+check: test layout pex signoff
+
+# drawn core: Magic writes the GDS, EXTBlock goes over the rppd bodies (Magic
+# leaves it out), and the two measured kit rules are printed
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vref_core.tcl > magic.log 2>&1 < /dev/null
+	@test -s build/layout/vref_core.gds || { tail -20 build/layout/magic.log; echo "layout: Magic wrote no GDS" >&2; exit 1; }
+	@grep -h centroid build/layout/magic.log
+	$(PYTHON) layout/extblock.py build/layout/vref_core.gds
+	$(PYTHON) -m vref.layout_rules build/layout/vref_core.gds vref_core | tee build/layout/rules.txt
+
+# the netlist that the sign-off simulates: Magic's extraction with selft=0 on
+# every npn13G2, as in the schematic
+pex:
+	rm -f build/extracted/vref_core.spice build/extracted/vref_core.pex.spice
+	$(SIGNOFF) extract layout/extract.toml vref_core
+	$(PYTHON) layout/pex.py build/extracted/vref_core.spice build/extracted/vref_core.pex.spice
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +50,7 @@ signoff:
 CORNERS := tt slow_cold fast_hot
 REVIEW := benches/review/review.toml
 
-review: deadband headroom r3sweep
+review: deadband headroom r3sweep branches
 
 deadband:
 	@mkdir -p doc/review
@@ -47,11 +67,128 @@ headroom:
 	  done; \
 	} | tee doc/review/headroom.txt
 
+branches:
+	@mkdir -p doc/review
+	{ echo "$$(date -u +%F): make branches (signoff sim $(REVIEW) branches --corner tt --schematic), schematic"; \
+	  $(SIGNOFF) sim $(REVIEW) branches --corner tt --schematic | sed -n 1p | tr ',' '\n' | grep '_ua='; \
+	} | tee doc/review/branches.txt
+
 r3sweep:
 	@mkdir -p doc/review
 	{ echo "$$(date -u +%F): make r3sweep ($(PYTHON) benches/review/r3sweep.py), schematic"; \
 	  $(PYTHON) benches/review/r3sweep.py; \
 	} | tee doc/review/r3sweep.txt
+
+# mismatch runs with a seed of their own, apart from the sign-off's samples
+JOBS ?= 4
+SEED ?= 11
+RUNS := build/review
+space := $(subst ,, )
+
+# one line a set: samples that printed both figures, worst settle_us, vfinal_mv range
+SAMPLE_SUMMARY = awk -v total="$$total" 'function finish() { if (settle != "" && final != "") { good++; if (worst == "" || settle > worst) worst = settle; \
+	    if (low == "" || final < low) low = final; if (high == "" || final > high) high = final }; settle = final = "" } \
+	  FNR == 1 && NR > 1 { finish() } /^settle_us =/ { settle = $$3 } /^vfinal_mv =/ { final = $$3 } \
+	  END { finish(); printf "%d of %d samples started and settled, worst settle_us %s, vfinal_mv %s to %s\n", good, total, worst, low, high; exit good < total || total == 0 }'
+
+# every sample run that printed no $$figure, with the first complaint in its log
+MISSING = for log in $$logs; do grep -q "^$$figure =" $$log || \
+	  echo "  no figure from $$(basename $$(dirname $$log)): $$(grep -m1 -iE 'timestep too small|no figure|error' $$log | cut -c1-160)"; done
+
+startup_mismatch:
+	@mkdir -p doc/review
+	{ echo "$$(date -u +%F): make startup_mismatch (signoff sim signoff/vref.toml startup --schematic --corner CORNER --samples 30 --seed $(SEED) --at ramp_us=RAMP), schematic"; \
+	  status=0; \
+	  for corner in slow_cold fast_hot; do for ramp in 10 1000; do \
+	    out=$(RUNS)/startup_mismatch/$${corner}_$$ramp; mkdir -p $$out; \
+	    $(SIGNOFF) sim signoff/vref.toml startup --schematic --corner $$corner --samples 30 --seed $(SEED) --at ramp_us=$$ramp \
+	      --out $$out -j $(JOBS) > $$out.log 2>&1 || status=1; \
+	    printf '%s ramp_us=%s: ' $$corner $$ramp; \
+	    total=$$(ls -d $$out/spec/startup/*sample_* 2>/dev/null | wc -l); logs=$$(ls $$out/spec/startup/*sample_*/run.log); \
+	    $(SAMPLE_SUMMARY) $$logs || status=1; \
+	    figure=settle_us; $(MISSING); \
+	    grep -E '^startup .*mismatch' $$out.log || { echo "  no mismatch figures, see $$out.log"; status=1; }; \
+	  done; done; \
+	  [ $$status = 0 ] || echo "FAILED: a run stopped or a sample gave no figure"; \
+	  exit $$status; \
+	} | tee doc/review/startup_mismatch.txt
+
+# least, greatest, mean and sigma of named figures over the sample runs
+FIGURES = awk -v total="$$total" -v names="$$names" 'BEGIN { count = split(names, name, " ") } \
+	  function finish(  k, all) { all = 1; for (k = 1; k <= count; k++) { if (value[k] == "") { all = 0; continue } \
+	    seen[k]++; sum[k] += value[k]; square[k] += value[k] ^ 2; \
+	    if (seen[k] == 1 || value[k] < low[k]) low[k] = value[k]; if (seen[k] == 1 || value[k] > high[k]) high[k] = value[k]; value[k] = "" } \
+	    good += all } \
+	  FNR == 1 && NR > 1 { finish() } { for (k = 1; k <= count; k++) if ($$1 == name[k] && $$2 == "=") value[k] = $$3 } \
+	  END { finish(); printf "%d of %d samples printed every figure\n", good, total; \
+	    for (k = 1; k <= count; k++) if (seen[k] > 1) { mean = sum[k] / seen[k]; \
+	      printf "  %s: least %.5g, greatest %.5g, mean %.5g, sigma %.4g\n", name[k], low[k], high[k], mean, sqrt((square[k] - seen[k] * mean ^ 2) / (seen[k] - 1)) } \
+	    exit good < total || total == 0 }'
+
+sigma120:
+	@mkdir -p doc/review $(RUNS)/sigma120
+	{ echo "$$(date -u +%F): make sigma120 (signoff sim signoff/vref.toml mismatch --schematic --corner tt --samples 120 --seed $(SEED)), schematic"; \
+	  status=0; out=$(RUNS)/sigma120; \
+	  $(SIGNOFF) sim signoff/vref.toml mismatch --schematic --corner tt --samples 120 --seed $(SEED) --out $$out -j $(JOBS) > $$out.log 2>&1 || status=1; \
+	  grep -E '^row sigma' $$out.log || { echo "no sigma row, see $$out.log"; status=1; }; \
+	  total=$$(ls -d $$out/spec/mismatch/*sample_* 2>/dev/null | wc -l); logs=$$(ls $$out/spec/mismatch/*sample_*/run.log); \
+	  names="vref_mv"; $(FIGURES) $$logs || status=1; \
+	  figure=vref_mv; $(MISSING); \
+	  [ $$status = 0 ] || echo "FAILED: a run stopped, a sample gave no figure or the row was missed"; \
+	  exit $$status; \
+	} | tee doc/review/sigma120.txt
+
+# vddd held off for 500 us after vdda reaches 2.5 V, 10 us ramp
+sequencing_mismatch:
+	@mkdir -p doc/review $(RUNS)/sequencing_mismatch
+	{ echo "$$(date -u +%F): make sequencing_mismatch (signoff sim signoff/vref.toml sequencing --schematic --corner tt --samples 30 --seed $(SEED) --at hold_us=500), schematic"; \
+	  status=0; out=$(RUNS)/sequencing_mismatch; \
+	  $(SIGNOFF) sim signoff/vref.toml sequencing --schematic --corner tt --samples 30 --seed $(SEED) --at hold_us=500 --out $$out -j $(JOBS) > $$out.log 2>&1 || status=1; \
+	  total=$$(ls -d $$out/spec/sequencing/*sample_* 2>/dev/null | wc -l); logs=$$(ls $$out/spec/sequencing/*sample_*/run.log); \
+	  names="shift_max_mv early_error_pct move_pct vref_early_mv vref_final_mv shift_ramp_mv"; \
+	  $(FIGURES) $$logs || status=1; \
+	  figure=move_pct; $(MISSING); \
+	  awk '$$1 == "shift_max_mv" && $$3 > 300 || $$1 == "early_error_pct" && $$3 > 1 || $$1 == "move_pct" && $$3 > 1 { print "  beyond its row: " FILENAME ": " $$0; bad = 1 } \
+	    END { exit bad }' $$out/spec/sequencing/*sample_*/run.log || status=1; \
+	  [ $$status = 0 ] || echo "FAILED: a run stopped, a sample gave no figure or a figure lies beyond its row"; \
+	  exit $$status; \
+	} | tee doc/review/sequencing_mismatch.txt
+
+# tc at forced codes at fast_hot; line at the end codes at slow_cold and fast_hot
+# The rows trimmed and tc_typical hold only at the searched code and at tt, so
+# only the rows tc and line are read here.
+trim_extremes:
+	@mkdir -p doc/review $(RUNS)/trim_extremes
+	{ echo "$$(date -u +%F): make trim_extremes (signoff sim signoff/vref.toml tc --schematic --corner fast_hot --at code=0,16,31; line --corner slow_cold,fast_hot --at code=0,31), schematic"; \
+	  status=0; out=$(RUNS)/trim_extremes; \
+	  $(SIGNOFF) sim signoff/vref.toml tc --schematic --corner fast_hot --at code=0,16,31 --out $$out/tc -j $(JOBS) > $$out/tc.log 2>&1; \
+	  grep -E '^(tc |row tc,)' $$out/tc.log; \
+	  [ $$(grep -c '^tc .*tc_ppm=' $$out/tc.log) = 3 ] && grep -q '^row tc, met' $$out/tc.log || status=1; \
+	  $(SIGNOFF) sim signoff/vref.toml line --schematic --corner slow_cold,fast_hot --at code=0,31 --out $$out/line -j $(JOBS) > $$out/line.log 2>&1; \
+	  grep -E '^(line |row line,)' $$out/line.log; \
+	  [ $$(grep -c '^line .*line_mv=' $$out/line.log) = 8 ] && grep -q '^row line, met' $$out/line.log || status=1; \
+	  [ $$status = 0 ] || echo "FAILED: a run gave no figure or the row tc or line was missed"; \
+	  exit $$status; \
+	} | tee doc/review/trim_extremes.txt
+
+# each block's shortest bench at the crossings of the ranges
+CROSSINGS := ff_hot_low,ss_cold_high,ss_hot_low,ff_cold_low,sf_cold_low,fs_hot_low
+CROSSING_BENCHES := power tc trim line psrr startup testpath loop buffer
+
+crossings:
+	@mkdir -p doc/review $(RUNS)/crossings
+	{ echo "$$(date -u +%F): make crossings (signoff sim benches/review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS); lshift_unit --corner ss_cold_high), schematic"; \
+	  echo "function_tt and tc_typical are rows of the typical corner only; their lines below are for information."; \
+	  status=0; out=$(RUNS)/crossings; \
+	  $(SIGNOFF) sim benches/review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out $$out/blocks -j $(JOBS) > $$out/blocks.log 2>&1; \
+	  grep -E '^($(subst $(space),|,$(CROSSING_BENCHES))) ' $$out/blocks.log; \
+	  grep -E '^row ' $$out/blocks.log || status=1; \
+	  ! grep -E '^row ' $$out/blocks.log | grep -vE '^row (function_tt|tc_typical),' | grep -vq ', met on' || status=1; \
+	  $(SIGNOFF) sim benches/review/crossings.toml lshift_unit --corner ss_cold_high --out $$out/lshift -j 1 > $$out/lshift.log 2>&1 || status=1; \
+	  grep -E '^lshift_unit ' $$out/lshift.log || status=1; \
+	  [ $$status = 0 ] || echo "FAILED: a run stopped, a figure is missing or a row was missed"; \
+	  exit $$status; \
+	} | tee doc/review/crossings.txt
 
 # block unit benches at the three corners
 units:

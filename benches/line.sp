@@ -1,6 +1,7 @@
 durable-vref line regulation
-* vdda swept from 2.5 to 3.6 V at code 16; the sweep starts from the operating
-* point at 2.5 V and the core current is checked at every point.
+* vdda swept from 2.5 to 3.6 V at code 16 (or the code parameter); the sweep
+* starts from the operating point at 2.5 V and the core current is checked at
+* every point.
 
 .include cells/vref_top.spice
 .include benches/harness.sp
@@ -9,12 +10,13 @@ XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1
 Vsup vsup 0 DC {vdd}
 Vddd vddd 0 {vddd}
 
-* code 16, test path off
-Vtrim0 trim0_s 0 0
-Vtrim1 trim1_s 0 0
-Vtrim2 trim2_s 0 0
-Vtrim3 trim3_s 0 0
-Vtrim4 trim4_s 0 {vddd}
+* code 16 unless a review run sets another, test path off
+.param code=16
+Vtrim0 trim0_s 0 {vddd*(floor(code/1)-2*floor(code/2))}
+Vtrim1 trim1_s 0 {vddd*(floor(code/2)-2*floor(code/4))}
+Vtrim2 trim2_s 0 {vddd*(floor(code/4)-2*floor(code/8))}
+Vtrim3 trim3_s 0 {vddd*(floor(code/8)-2*floor(code/16))}
+Vtrim4 trim4_s 0 {vddd*(floor(code/16)-2*floor(code/32))}
 Vsel_vref sel_vref_s 0 0
 Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0

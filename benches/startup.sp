@@ -30,13 +30,13 @@ Rramp_us ramp_us 0 1
 Vvdd_set vdd_set 0 {vdd}
 Rvdd_set vdd_set 0 1
 
-* chgtol, the held time step and rshunt (1e12 Ohm from every node, under 4 pA a
-* node) keep ngspice from stopping with "timestep too small" at Q1 while the core
-* is still off and its nodes float. Gear integration: under the trapezoidal rule
-* Q1 still stopped some mismatch samples at -40 C as the core left its
-* zero-current state (design note "Convergence of the operating point and of the
+* The held time step, rshunt (1e12 Ohm from every node, under 4 pA a node) and
+* gear integration keep ngspice from stopping with "timestep too small" at Q1
+* while the core is still off or just leaving its zero-current state. chgtol is
+* left at its default: with chgtol=1e-13 seven mismatch samples in 240 still
+* stopped there (design note "Convergence of the operating point and of the
 * power-up transients").
-.option reltol=1e-4 chgtol=1e-13 rshunt=1e12 method=gear
+.option reltol=1e-4 rshunt=1e12 method=gear
 .tran 0.1u {ramp_us*1u+200u} 0 {max(0.05u, ramp_us*0.25n)}
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vdd_set)

@@ -64,6 +64,17 @@ def deck(title, body, control):
     return "\n".join(lines + control + [".endc", ".end"])
 
 
+def forced_code():
+    """The code in $SIGNOFF_CODE, or None where it is unset."""
+    text = os.environ.get("SIGNOFF_CODE", "").strip()
+    if not text:
+        return None
+    value = float(text)
+    if not value.is_integer() or not 0 <= value < 2 ** BITS:
+        raise ValueError(f"SIGNOFF_CODE is {text}, not a code from 0 to {2 ** BITS - 1}")
+    return int(value)
+
+
 def check_core(label, data):
     """Raise when a point sits in the zero-current state."""
     swing = data["v(xtop.vb)"] - data["v(xtop.ptat)"]
@@ -112,7 +123,12 @@ def main():
         note(f"code {code}: {vref_mv:.3f} mV")
         return vref_mv
 
-    code, vref27 = trim.search_code(measure, TARGET_MV, BITS)
+    # A review run may force the code (--at code=N); the sign-off run searches.
+    forced = forced_code()
+    if forced is None:
+        code, vref27 = trim.search_code(measure, TARGET_MV, BITS)
+    else:
+        code, vref27 = forced, measure(forced)
     note(f"code {code} gives {vref27:.3f} mV")
 
     # deck 2: that code over temperature

@@ -2,12 +2,15 @@ Design review
 =============
 
 The plan of durable-vref was reviewed before any circuit was drawn, by working
-concrete cases through it at the worst corner. Each finding below has its failing
-case, its severity, the fix that the design carries, and the run that covers it.
-A run marked "owed by the corner work" is not made yet and stands in
-``signoff/pending``. Figures in the failing cases come from the review of the
-plan, worked by hand from the kit's model cards; figures in the last column come
-from the schematic runs named there.
+concrete cases through it at the worst corner. The first landing (every
+transistor row met on the schematic) and the plan for the drawn core, the
+model, the tester and the controller were reviewed the same way. Each finding
+below has its failing case, its severity, the fix that the design carries, and
+the run that covers it. A run marked "owed" belongs to a part not built yet and
+stands in ``signoff/pending``. Figures in the failing cases come from the
+reviews, worked by hand from the kit's model cards or from runs outside CI;
+figures in the last column come from the runs named there, each on the
+schematic unless it says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +33,8 @@ from the schematic runs named there.
        30 to 50 mV (n VT ln 2 plus the kick mirror's threshold).
      - ``make deadband``: release at 64 to 83% of the operating current against
        23 to 58% for the 3 mV point, a margin of 25 to 41% over the three corners
-       (doc/review/deadband.txt). The startup bench at slow_cold on 30 mismatch
-       samples is owed by the corner work.
+       (doc/review/deadband.txt). ``make startup_mismatch``: the startup bench
+       on 30 fixed-seed samples at slow_cold and fast_hot on both ramps (see F1).
    * - R2
      - While vddd is absent the shifters' latches resolve by mismatch, so selects
        and buf_en come up at random and the trim code is random.
@@ -40,8 +43,11 @@ from the schematic runs named there.
        every shifter is forced low by it, except trim4, which is forced high,
        so the macro sits at code 16 with the test path off.
      - Unit bench ``benches/unit/vdet_unit.sp`` on 10 us and 1 ms ramps at the
-       three corners. The sequencing bench (vddd held at 0 V for 500 us after
-       vdda reaches 2.5 V) is owed by the corner work.
+       three corners. The sequencing bench (vddd held at 0 V for 100 us after
+       vdda reaches 2.5 V, then ramped) at every corner on both ramps, held by
+       the rows sequencing_safe, sequencing_early and sequencing_hold of
+       ``signoff/vref.toml``; ``make sequencing_mismatch`` repeats it with a
+       500 us hold on 30 samples at tt (doc/review/sequencing_mismatch.txt).
    * - R3
      - A startup bench that takes the final value from the end of its run passes
        a parked core, and at slow_cold the pin behind 1 Ohm never crosses 2.5 V.
@@ -75,16 +81,19 @@ from the schematic runs named there.
      - medium
      - Every bias branch runs near a quarter of the core current from long
        devices.
-     - The idd bench prints each branch beside the total.
+     - The idd bench prints the total from the supply current, on the
+       extracted core; ``make branches`` prints each branch beside it on the
+       schematic (see G1).
    * - R7
      - Centring 750 mV on the major carry and weak switches gave a 15-to-16 step
        near the limit and a TC and line error from the switches.
      - medium
      - Code 16 is the untrimmed default, segments are parallel strings of the
        same unit, and each switch is at most a fortieth of its own segment.
-     - The trim bench prints the 7-to-8 and 15-to-16 steps at every corner; the
-       tc bench at codes 0 and 31 at fast_hot and the line bench at codes 0 and
-       31 are owed by the corner work.
+     - The trim bench prints the 7-to-8 and 15-to-16 steps at every corner.
+       ``make trim_extremes``: tc at fast_hot 18.2, 21.6 and 24.4 ppm/C at codes
+       0, 16 and 31, and line at most 0.61 mV at codes 0 and 31 at slow_cold and
+       fast_hot (doc/review/trim_extremes.txt).
    * - R8
      - The noise stretch row misses as budgeted.
      - low (stretch)

@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 GDS = Path("build/layout/vref_core.gds")
 PNG = Path("doc/vref_core_layout.png")
-WIDTH_PX = 900
+WIDTH_PX = 700
 
 
 def main():

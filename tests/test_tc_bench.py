@@ -107,3 +107,19 @@ def test_missing_top_cell_fails(project):
     (folder / "cells" / "vref_top.spice").unlink()
     done = run_bench(folder, environment)
     assert done.returncode != 0 and done.stdout == "" and "vref_top.spice is missing" in done.stderr
+
+
+def test_forced_code_is_read_from_the_environment(bench, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_CODE", raising=False)
+    assert bench.forced_code() is None
+    monkeypatch.setenv("SIGNOFF_CODE", "31.0")
+    assert bench.forced_code() == 31
+    monkeypatch.setenv("SIGNOFF_CODE", "0")
+    assert bench.forced_code() == 0
+
+
+@pytest.mark.parametrize("text", ["32", "-1", "15.5", "sixteen"])
+def test_a_forced_code_out_of_range_or_garbled_fails(bench, monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    with pytest.raises(ValueError):
+        bench.forced_code()

@@ -22,13 +22,8 @@ Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0
 Vbuf_en buf_en_s 0 0
 
-* chgtol, the held time step and rshunt (1e12 Ohm from every node, under 4 pA a
-* node) keep ngspice from stopping with "timestep too small" at Q1 while the core
-* is still off and its nodes float. Gear integration: under the trapezoidal rule
-* Q1 still stopped some mismatch samples at -40 C as the core left its
-* zero-current state (design note "Convergence of the operating point and of the
-* power-up transients").
-.option reltol=1e-4 chgtol=1e-13 rshunt=1e12 method=gear
+* options as in the idd deck
+.option reltol=1e-4 rshunt=1e12 method=gear
 .control
 save i(vsup) v(xtop.vb) v(xtop.ptat)
 + @n.xtop.xcore.xmta1.nsg13_hv_pmos[ids] @n.xtop.xcore.xmta2.nsg13_hv_pmos[ids]

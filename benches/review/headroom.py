@@ -75,7 +75,7 @@ def main():
         "Vtrim0 trim0_s 0 0", "Vtrim1 trim1_s 0 0", "Vtrim2 trim2_s 0 0", "Vtrim3 trim3_s 0 0",
         "Vtrim4 trim4_s 0 {vddd}", "Vsel_vref sel_vref_s 0 {vddd}", "Vsel_vbe1 sel_vbe1_s 0 0",
         "Vsel_ptat sel_ptat_s 0 0", "Vbuf_en buf_en_s 0 {vddd}",
-        ".option reltol=1e-4 chgtol=1e-13 rshunt=1e12 method=gear",
+        ".option reltol=1e-4 rshunt=1e12 method=gear",
         ".control",
         f"save {saves}",
         "tran 0.2u 200u 0 0.02u",

@@ -1,0 +1,74 @@
+durable-vref Vref disturbance as the vref channel is selected
+* With the buffer on and no channel selected, the idle clamp holds the buffer
+* input at ground. Raising sel_vref at 40 us shares that gate charge with vref.
+* The dip is taken from the level just before the edge, and the settling time is
+* the last time after the edge that Vref lies more than 0.5 mV from its value at
+* the end of the run, 40 us later.
+
+.param edge_us=40
+.include cells/vref_top.spice
+.include benches/harness.sp
+XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top
+
+Vsup vsup 0 PWL(0 0 10u {vdd})
+Vddd vddd 0 {vddd}
+
+* code 16, buffer on
+Vtrim0 trim0_s 0 0
+Vtrim1 trim1_s 0 0
+Vtrim2 trim2_s 0 0
+Vtrim3 trim3_s 0 0
+Vtrim4 trim4_s 0 {vddd}
+Vbuf_en buf_en_s 0 {vddd}
+
+* vref channel selected at edge_us, 1 ns edge
+Vsel_vref sel_vref_s 0 PWL(0 0 {edge_us*1u} 0 {edge_us*1u+1n} {vddd})
+Vsel_vbe1 sel_vbe1_s 0 0
+Vsel_ptat sel_ptat_s 0 0
+
+* edge time as a node voltage, for the control section
+Vedge_us edge_us 0 {edge_us}
+Redge_us edge_us 0 1
+
+* options as in the startup deck
+.option reltol=1e-4 rshunt=1e12 method=gear
+.tran 0.1u {edge_us*1u+40u} 0 0.02u
+.control
+save v(vref) v(xtop.vb) v(xtop.ptat) v(edge_us)
+run
+
+let edge = v(edge_us)[0] * 1e-6
+let n = length(time)
+let vfin = v(vref)[n-1]
+let core_on = v(xtop.vb)[n-1] - v(xtop.ptat)[n-1]
+
+* level before the edge, lowest and highest after it
+let before = time lt edge
+let after = time ge edge
+let vbefore = vecmax(v(vref) * before * (time gt (edge - 1u)))
+let vlow = vecmin(v(vref) + 10 * before)
+let vhigh = vecmax(v(vref) * after)
+
+* last time after the edge outside 0.5 mV of final
+let outside = after * (abs(v(vref) - vfin) gt 0.5m)
+let back = vecmax(time * outside) - edge
+if back < 0
+  let back = 0
+end
+
+let vref_before_mv = vbefore * 1000
+let vref_dip_mv = (vbefore - vlow) * 1000
+let vref_peak_mv = vhigh * 1000
+let vref_final_mv = vfin * 1000
+let vref_back_us = back * 1e6
+if vref_final_mv > 720 and vref_final_mv < 780 and core_on > 0.03
+  echo "vref_before_mv = $&vref_before_mv"
+  echo "vref_dip_mv = $&vref_dip_mv"
+  echo "vref_peak_mv = $&vref_peak_mv"
+  echo "vref_final_mv = $&vref_final_mv"
+  echo "vref_back_us = $&vref_back_us"
+else
+  echo "Vref at the end of the run is $&vref_final_mv mV, outside 720 to 780 mV: no figure"
+end
+.endc
+.end

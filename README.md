@@ -82,9 +82,9 @@ model, the tester procedure and the test-access controller.
 
 ## Running it
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command
-installed on the design machines. `signoff` runs every bench at the corners of
+The project needs ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with numpy, scipy, pytest, matplotlib and klayout, and `signoff`, the
+sign-off command installed on the design machines. `signoff` runs every bench at the corners of
 the specification and judges each figure against the locked limits. Only a run
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that what
 failed is all on the list of open items in `signoff/pending`.
@@ -94,8 +94,12 @@ python3 -m pip install numpy scipy pytest matplotlib klayout
 make check
 ```
 
-`make check` runs the Python tests, then `signoff run` on each configuration in
-`signoff/`, and prints `signoff/pending`. `make` alone powers the macro up at
+`make check` runs the Python tests, draws the core (`make layout`), extracts
+it (`make pex`), then runs `signoff run` on each configuration in `signoff/`
+and prints `signoff/pending`. `signoff/vref.toml` judges every row of the
+specification on the whole macro with the extracted core, and
+`signoff/vref_core.toml` judges the drawn core alone: DRC, LVS and the
+temperature row. `make` alone powers the macro up at
 typical and prints Vref, iref and the supply current. `make review` repeats the
 design-review runs recorded in `doc/review/`.
 
@@ -104,8 +108,9 @@ design-review runs recorded in `doc/review/`.
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file: vref_core (with R4 and its trim), vref_startup, vref_lshift, vref_vdet, vref_mux, vref_buffer, and vref_top, which wires them |
+| layout/ | the core's layout in Magic Tcl (arrays, MOS block and the top cell that wires them), the EXTBlock step and the netlist that the sign-off simulates |
 | benches/ | ngspice decks, the tc command bench, review runs and block unit benches |
-| vref/ | Python: box-method TC, trim search, ngspice helpers, noise breakdown |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| vref/ | Python: box-method TC, trim search, ngspice helpers, noise breakdown, the two kit rules measured on the GDS |
+| signoff/ | the two configurations, the locked limits and the list of open items |
 | tests/ | pytest, planted faults |
 | doc/ | design review table, review-run records, design notes |

@@ -39,3 +39,11 @@ With rshunt in place, gear integration ran the same deck through, so every
 transient deck now sets `method=gear` beside rshunt and chgtol. The startup
 bench on 30 fixed-seed samples at slow_cold and fast_hot on both ramps is the
 recorded run `make startup_mismatch` (doc/review/startup_mismatch.txt).
+
+With gear and chgtol=1e-13 the recorded runs still stopped seven samples in
+240: four of the startup bench at slow_cold (seed 11, stops at 14.07, 14.08 and
+3.53 us on the 10 us ramp and at 268 us on the 1 ms ramp) and three of the
+power-up deck at tt (stops near 2.29 us, vdda near 0.76 V). Each of the seven
+ran through with gear and chgtol at its default, with no change of time step,
+and so did every other sample of the 120 startup runs. The transient decks
+now leave chgtol at its default.
