@@ -149,3 +149,102 @@ schematic unless it says extracted.
        trim_pin must need no clock edge; the tac_reset bench must hold test_clk
        still from power-up until the outputs are checked.
      - Owed with the controller (listed in ``signoff/pending``).
+   * - F1
+     - Start-up under mismatch stopped the simulator: the startup bench at
+       slow_cold on 30 samples with other seeds stopped in 2 of 30 runs (10 us
+       ramp, "timestep too small" at Q1 as the core began to conduct).
+     - medium
+     - Gear integration in every transient deck. With gear and chgtol=1e-13,
+       seven samples in 240 of the recorded runs below still stopped at Q1, and
+       all seven ran with chgtol at its default, so the decks leave it there
+       (design note "Convergence of the operating point and of the power-up
+       transients").
+     - ``make startup_mismatch``: all 120 runs (30 samples, seed 11, at
+       slow_cold and fast_hot on both ramps) start and settle, at most 11.99 us
+       (slow_cold) and 14.85 us (fast_hot) after vdda reaches 2.5 V on the
+       10 us ramp, with Vref from 720.1 to 771.7 mV
+       (doc/review/startup_mismatch.txt).
+   * - F2
+     - The sign-off's 30 samples give an optimistic sigma: 120 samples with other
+       seeds gave 9.69 mV against 7.59 mV.
+     - low
+     - README and datasheet give the 120-sample figure beside the row.
+     - ``make sigma120``: 10.72 mV over 120 samples with seed 11 (721.6 to
+       779.1 mV), every run through, against 7.59 mV from the sign-off's 30
+       (doc/review/sigma120.txt).
+   * - F3
+     - With the buffer on, raising sel_vref dips Vref by about 107 mV, because
+       the buffer input, clamped to ground until then, shares its gate charge
+       with the 5 pF on vref.
+     - low
+     - None needed for a limit. The datasheet states a dip of at most 150 mV and
+       at most 10 us back within 0.5 mV, and the tester waits that long after a
+       select.
+     - Bench ``select`` with the rows select_dip and select_settle of
+       ``signoff/vref.toml`` at every corner, extracted core.
+   * - G1
+     - Folding the trim into the core broke the loop and buffer decks (old port
+       list), and the idd deck's probes of devices inside the core, which the
+       extracted netlist renumbers.
+     - high
+     - The fold changed every deck, review file and cell list that named the old
+       cells in the same commit. idd_ua comes from the supply current alone, and
+       the branch breakdown moved to ``make branches`` on the schematic.
+     - loop_pm, buffer_pm and idd met on the extracted core at every corner in
+       the sign-off run.
+   * - G2
+     - A circuit fault planted in the drawn core cannot move the model, since
+       the core is simulated from its layout.
+     - medium
+     - The model fault goes into a block that stays schematic and feeds the
+       model (the test buffer's input pair).
+     - Owed with the model and tester (fault_model in ``signoff/pending``).
+   * - G3
+     - The sequencing bench on every corner, ramp and sample with a 500 us hold,
+       and faults that rerun 30 samples, would push CI past 30 minutes.
+     - medium
+     - CI runs the sequencing bench on the corners and ramps with a 100 us hold;
+       the 30 tt samples with a 500 us hold are ``make sequencing_mismatch``;
+       the layout fault reruns LVS only.
+     - The CI time of the clean-clone run (README, Running it).
+   * - G4
+     - A reset test that drives rst_n low from time zero gives no edge, and
+       register initialisers pass Icarus while synthesis drops them.
+     - high
+     - The reset test drives rst_n high, then low with an edge after time zero,
+       with test_clk still; no initialiser in rtl/.
+     - Owed with the controller (tac_reset in ``signoff/pending``).
+   * - G5
+     - The macro with its controller in d_cosim at tt alone leaves slow_cold and
+       fast_hot unshown.
+     - medium
+     - The d_cosim bench runs at the three corners with the bridges' high level
+       at vddd.
+     - Owed with the controller (vref_cosim in ``signoff/pending``).
+   * - D1
+     - The NMOS bias devices of the drawn core sat 21.6 um from the nearest
+       substrate tie. The kit's deck passed them, because it flags an N+ area
+       only when no part of it is within reach.
+     - medium
+     - A tap strip under the three devices, tied through their source legs
+       (design note "NMOS bias devices out of reach of a substrate tie").
+     - ``make layout`` prints the worst distance: 11.0 um against 20.
+   * - D2
+     - Magic's netlist gives every npn13G2 the kit's selft=1, whose thermal node
+       stalled the tc bench's operating point on the extracted core.
+     - medium
+     - ``make pex`` adds selft=0, as in the schematic, and the configurations
+       simulate that netlist (design note "Extracted npn13G2 with self-heating
+       on").
+     - The tc row on the extracted core at every corner, in both
+       configurations.
+   * - D3
+     - Matching of the drawn core: a slip in the array patterns (a Q1 site typed
+       as Q2, a unit of one resistor strapped into another's string) changes
+       the ratios that set Vref and its TC.
+     - high
+     - Common-centroid npn array with a dummy ring, one interdigitated resistor
+       array with each centroid on the array centre, interdigitated mirror rows
+       and ABBA pairs; ``make layout`` prints every centroid.
+     - LVS of the drawn core in ``signoff/vref_core.toml``, and its planted
+       fault ``tests/faults/npn_q1_site_as_q2.patch``, which LVS must catch.

@@ -6,9 +6,11 @@ devices only. A 5-bit trim on R4 sets the level in steps of 3.21 to 3.30 mV (tri
 test path lets the production tester read Vref, VBE1 and the PTAT node through
 a unity-gain buffer on the atest pin.
 
-Every figure on this page comes from the schematic (with estimated wire loads),
-from the sign-off run named under Results, unless it names another run. The core
-has not been drawn yet, so no figure comes from an extracted layout.
+Every figure on this page comes from the sign-off run named under Results,
+unless it names another run. In that run the core (vref_core: the bandgap, the
+mirror, the amplifier, R4 and its trim) is simulated from its extracted layout,
+and the start-up, detector, level shifters, mux and buffer from their
+schematics with estimated wire loads.
 
 ## How it works
 
@@ -43,7 +45,8 @@ the operating current above the dead band in which the core can balance at low
 current with both diodes off (see the design review). After release it draws
 0.21 uA at tt (idd bench).
 
-The supply current at tt is 18.8 uA with the test buffer off (idd bench): 5.65 uA
+The supply current at tt is 18.8 uA with the test buffer off (idd bench). On the
+schematic (`make branches`, doc/review/branches.txt) it splits into 5.65 uA
 in branch A, 2.83 uA in each of branch B, the Vref branch and the iref branch,
 1.44 uA in the amplifier's followers, 1.52 uA in its tail, 0.74 uA each in the
 tail reference and the vcas bias, 0.21 uA in the start-up and 0.03 uA in the
@@ -67,8 +70,20 @@ an HV NMOS switch at the ground end whose on-resistance is at most a fortieth of
 the segment at slow_cold.
 
 While vddd is absent, a detector on vdda forces code 16, every select low and
-the test buffer off, whatever the digital inputs do. The test buffer draws no
-current when disabled, and its output floats.
+the test buffer off, whatever the digital inputs do. vddd can therefore come up
+long after vdda: with vddd held at 0 V for 100 us after vdda reaches 2.5 V, Vref
+is within 0.02% of its code-16 level 50 us after vdda reaches 2.5 V, the
+forced shifter outputs stay below 0.1 mV, and Vref moves by less than 0.01% as
+vddd ramps (sequencing bench, every corner on both supply ramps). The test
+buffer draws no current when disabled, and its output floats.
+
+Selecting the vref channel disturbs Vref. The mux's idle clamp holds the buffer
+input at ground, and when sel_vref rises that node's gate charge is shared with
+the 5 pF on vref. With the buffer on, Vref dips by up to 150 mV and is back
+within 0.5 mV of its final value within 10 us (select bench: 106.8 mV and
+4.6 us at tt). The tester must therefore wait at least 10 us after selecting the
+vref channel before it reads atest. The disturbance that selecting vbe1 or
+ptat causes is not measured yet.
 
 ## Results
 
@@ -105,6 +120,59 @@ model, the tester procedure and the test-access controller.
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
 | temperature coefficient at typical | at most 30 | 12.266 | ppm/C | tt | 12.266 | 12.266 | met on the schematic (stretch) |
 | Vref noise at 10 kHz, from .noise | at most 300 | 669.18 | nV/rtHz | fast_hot | 504.91 | 669.18 | missed on the schematic (stretch) |
+
+## Layout
+
+![The drawn core](vref_core_layout.png)
+
+The core is drawn by `layout/vref_core.tcl` in Magic with the kit's device
+generators and its npn13G2 cell (`make layout`; the picture is generated from
+that GDS by `doc/layout_png.py`). It measures 176.1 by 207.4 um (0.037 mm2).
+The sign-off finds no DRC error in the kit's deck and an LVS match of all 402
+devices, and simulates the extracted netlist. That netlist is Magic's
+extraction with capacitance only, with three edits that `make pex` makes and
+that move no node voltage: selft=0 on every npn13G2 as in the schematic,
+shorted dummies left out, and the parallel fingers of each MOS device joined
+into one instance with the summed width.
+
+The core has three parts, joined by a routing channel between the resistor
+array's port tabs and the MOS block's trim pads.
+
+- The npn array is 7 by 7 sites of the kit's cell at a pitch of 5.8 by 6.21 um.
+  Q1's two units sit either side of the centre of the middle row, Q2's twenty
+  surround them, and the three inner sites of the centre column and the whole
+  outer ring are dummies with every terminal on vss. The centroids of Q1 and Q2
+  both fall on the array centre.
+- The resistor array holds the 346 rppd units (1 by 13.5 um) of R1, R2, R3, R4
+  and the trim segments in five mirror-symmetric rows of 73 sites at a 1.6 um
+  pitch, every unit in the same orientation, with dummies at the ends of every
+  row. Each resistor's centroid lies on the array centre in x, and within 0.03
+  of a row pitch in y (R4's main string, whose odd unit sits in the middle of
+  the bottom row).
+- The MOS block holds the five mirror tops in one row ordered
+  D A1 A2 B R I I R B A2 A1 D (two 4 um fingers each, dummies at the ends), the
+  cascodes in the same order in the row below, the load pair, the follower pair
+  and the input pair each as D A B B A D, and the bias devices and trim switches.
+  The 36 by 36 um compensation capacitor sits over the bias devices and
+  switches.
+
+Two of the kit's rules are also measured on the GDS by the project's own script
+(`vref/layout_rules.py`, run by `make layout`). The kit's DRC deck in the
+sign-off run remains the gate.
+
+| Rule | Limit | Measured | Margin |
+|---|---|---|---|
+| LU.b, every part of an N+ area outside a well to the nearest substrate tie | at most 20 um | 11.0 um | 9.0 um |
+| Metal1 beside a line wider than 0.3 um, run over 1 um | at least 0.22 um | 0.250 um | 0.030 um |
+| Metal2 beside a line wider than 0.39 um, run over 1 um | at least 0.24 um | 0.400 um | 0.160 um |
+| Metal3, same | at least 0.24 um | 0.300 um | 0.060 um |
+| Metal4, same | at least 0.24 um | 1.000 um | 0.760 um |
+| Metal5, same | at least 0.24 um | no neighbour within 2.24 um | |
+| Metal2 to Metal5 beside a line wider than 10 um, run over 10 um | at least 0.6 um | no neighbour within 2.6 um | |
+| TopMetal2 | | not used | |
+
+The space figures count separate shapes only; a notch within one shape is left
+to the kit's deck. The LU.b figure samples the N+ areas on a 0.1 um grid.
 
 ## Operating conditions and limits
 

@@ -13,3 +13,11 @@ Fix: `make pex` takes Magic's netlist (signoff extract) and adds selft=0 to
 every npn13G2 instance (`layout/pex.py`), and both configurations name that
 file as the core's extracted netlist. The tc row then gave 12.26 ppm/C at tt
 against 12.27 on the schematic, with code 16 at 750.52 mV against 750.56.
+
+The same step also leaves out the shorted dummies (56 devices with every
+terminal on one net, which carry no current) and joins the parallel fingers of
+each MOS device into one instance with the summed width, areas and ng, as the
+schematic writes it. Magic's netlist has twice as many PSP instances as the
+schematic, since every mirror device is drawn as two fingers, and the operating
+points ran about twice as long as on the schematic. After the join the core has
+the schematic's 33 MOS instances, and code 16 moved by 0.002 mV.
