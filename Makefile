@@ -125,18 +125,24 @@ FIGURES = awk -v total="$$total" -v names="$$names" 'BEGIN { count = split(names
 	      printf "  %s: least %.5g, greatest %.5g, mean %.5g, sigma %.4g\n", name[k], low[k], high[k], mean, sqrt((square[k] - seen[k] * mean ^ 2) / (seen[k] - 1)) } \
 	    exit good < total || total == 0 }'
 
+# VIEW=extracted runs the drawn core from its extraction (make layout pex first)
+VIEW ?= schematic
+VIEW_FLAG = $(if $(filter extracted,$(VIEW)),,--schematic)
+VIEW_NAME = $(if $(filter extracted,$(VIEW)),extracted core,schematic)
+SIGMA_SUFFIX = $(if $(filter extracted,$(VIEW)),_extracted,)
+
 sigma120:
-	@mkdir -p doc/review $(RUNS)/sigma120
-	{ echo "$$(date -u +%F): make sigma120 (signoff sim signoff/vref.toml mismatch --schematic --corner tt --samples 120 --seed $(SEED)), schematic"; \
-	  status=0; out=$(RUNS)/sigma120; \
-	  $(SIGNOFF) sim signoff/vref.toml mismatch --schematic --corner tt --samples 120 --seed $(SEED) --out $$out -j $(JOBS) > $$out.log 2>&1 || status=1; \
+	@mkdir -p doc/review $(RUNS)/sigma120$(SIGMA_SUFFIX)
+	{ echo "$$(date -u +%F): make sigma120 VIEW=$(VIEW) (signoff sim signoff/vref.toml mismatch $(VIEW_FLAG) --corner tt --samples 120 --seed $(SEED)), $(VIEW_NAME)"; \
+	  status=0; out=$(RUNS)/sigma120$(SIGMA_SUFFIX); \
+	  $(SIGNOFF) sim signoff/vref.toml mismatch $(VIEW_FLAG) --corner tt --samples 120 --seed $(SEED) --out $$out -j $(JOBS) > $$out.log 2>&1 || status=1; \
 	  grep -E '^row sigma' $$out.log || { echo "no sigma row, see $$out.log"; status=1; }; \
 	  total=$$(ls -d $$out/spec/mismatch/*sample_* 2>/dev/null | wc -l); logs=$$(ls $$out/spec/mismatch/*sample_*/run.log); \
 	  names="vref_mv"; $(FIGURES) $$logs || status=1; \
 	  figure=vref_mv; $(MISSING); \
 	  [ $$status = 0 ] || echo "FAILED: a run stopped, a sample gave no figure or the row was missed"; \
 	  exit $$status; \
-	} | tee doc/review/sigma120.txt
+	} | tee doc/review/sigma120$(SIGMA_SUFFIX).txt
 
 # vddd held off for 500 us after vdda reaches 2.5 V, 10 us ramp
 sequencing_mismatch:

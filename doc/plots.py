@@ -1,4 +1,4 @@
-"""Datasheet plots from the last `signoff run signoff/vref.toml` (schematic).
+"""Datasheet plots from the last `signoff run signoff/vref.toml` (extracted core).
 
 Writes doc/vref_temperature.png from the tc bench's sweeps at each corner.
 Run from the project root after the sign-off run: python3 doc/plots.py
@@ -33,7 +33,7 @@ def main():
         axes.plot(temps, millivolts, label=LABELS[corner])
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("Vref (mV)")
-    axes.set_title("Vref over temperature at the trimmed code (schematic)")
+    axes.set_title("Vref over temperature at the trimmed code (extracted core)")
     axes.grid(True, alpha=0.3)
     axes.legend()
     figure.tight_layout()
