@@ -122,8 +122,8 @@ schematic unless it says extracted.
      - Shifter inputs at vddd 1.08 V and -40 C against the PMOS pair at 3.6 V.
      - medium
      - Input devices 2u/0.45u against 0.3u/2u PMOS.
-     - ``benches/unit/lshift_unit.sp`` run once at ss, -40 C, 3.6 V, 1.08 V
-       (flips in 3.5 ns).
+     - ``benches/unit/lshift_unit.sp`` at ss, -40 C, 3.6 V, 1.08 V, in
+       ``make crossings`` (flips in 3.5 ns, doc/review/crossings.txt).
    * - L5
      - Leakage of the start-up pull-downs and the mux at 125 C must count in tc.
      - low
@@ -149,6 +149,16 @@ schematic unless it says extracted.
        trim_pin must need no clock edge; the tac_reset bench must hold test_clk
        still from power-up until the outputs are checked.
      - Owed with the controller (listed in ``signoff/pending``).
+   * - X1
+     - The three sign-off corners leave the crossings of the ranges unshown:
+       fast and hot at low supply, slow and cold at high supply, and passives
+       against transistors.
+     - medium
+     - None needed: every block met its rows there.
+     - ``make crossings``: power, tc, trim, line, psrr, startup, testpath, loop
+       and buffer at six crossing corners, every row met (worst tc 18.99 ppm/C
+       at ff, 125 C, 2.5 V; startup 18.79 us at ss, 125 C, 2.5 V; buffer
+       phase margin 55.1 deg), doc/review/crossings.txt.
    * - F1
      - Start-up under mismatch stopped the simulator: the startup bench at
        slow_cold on 30 samples with other seeds stopped in 2 of 30 runs (10 us
@@ -170,8 +180,11 @@ schematic unless it says extracted.
      - low
      - README and datasheet give the 120-sample figure beside the row.
      - ``make sigma120``: 10.72 mV over 120 samples with seed 11 (721.6 to
-       779.1 mV), every run through, against 7.59 mV from the sign-off's 30
-       (doc/review/sigma120.txt).
+       779.1 mV) on the schematic, every run through, against 7.59 mV from the
+       sign-off's 30 there (doc/review/sigma120.txt). On the extracted core the
+       sign-off's 30 give 12.50 mV, and ``make sigma120 VIEW=extracted`` gives
+       10.1 mV over 118 of 120 samples; two stopped ngspice near vdda = 0.76 V
+       and stand in ``signoff/pending`` (doc/review/sigma120_extracted.txt).
    * - F3
      - With the buffer on, raising sel_vref dips Vref by about 107 mV, because
        the buffer input, clamped to ground until then, shares its gate charge

@@ -56,7 +56,7 @@ rest.
 
 | Code | Effect |
 |---|---|
-| 16 | untrimmed default, 750.56 mV at tt (power bench) |
+| 16 | untrimmed default, 750.57 mV at tt (power bench) |
 | 0 | 51.8 to 52.7 mV below code 16 over the three corners (trim bench) |
 | 31 | 48.6 to 49.4 mV above code 16 over the three corners (trim bench) |
 
@@ -81,36 +81,38 @@ Selecting the vref channel disturbs Vref. The mux's idle clamp holds the buffer
 input at ground, and when sel_vref rises that node's gate charge is shared with
 the 5 pF on vref. With the buffer on, Vref dips by up to 150 mV and is back
 within 0.5 mV of its final value within 10 us (select bench: 106.8 mV and
-4.6 us at tt). The tester must therefore wait at least 10 us after selecting the
+4.6 us at tt, 113.2 mV at fast_hot and 5.8 us at slow_cold). The tester must therefore wait at least 10 us after selecting the
 vref channel before it reads atest. The disturbance that selecting vbe1 or
 ptat causes is not measured yet.
 
 ## Results
 
-Every figure below comes from the schematic (with estimated wire loads), in one
-run: `signoff run signoff/vref.toml`, called by `make check` in `.ci/run` on a
-clean clone of commit f933959 on 2026-12-25 (verdict SIGNOFF OPEN: what failed
-is all on `signoff/pending`). The table is copied from that run's
-`spec/table.md`. No figure comes from an extracted layout or from the model,
-neither of which exists yet. Rows marked not measured have no bench yet: the
-model, the tester procedure and the test-access controller.
+Every figure below comes from one CI run, `make check` in `.ci/run` on a clean
+clone of commit c074922 on 2026-12-25. The first table is
+`signoff run signoff/vref.toml` (verdict SIGNOFF OPEN: what failed is all on
+`signoff/pending`), copied from that run's `spec/table.md`. In every row the
+core is simulated from its extracted layout and the other blocks from their
+schematics, which is why signoff words the status "on the schematic". No figure
+comes from the model, which does not exist yet. Rows marked not measured have
+no bench yet: the model, the tester procedure and the test-access controller.
+The last five rows are the project's own, not rows of the specification.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 750.56 | mV | tt | 750.56 | 750.56 | met on the schematic |
-| Vref at 27 C with the trim code that the search finds | at least 748, at most 752 | 751.37 | mV | fast_hot | 750.56 | 751.37 | met on the schematic |
-| Vref at the untrimmed code 16 less Vref at code 0 | at least 46 | 51.801 | mV | fast_hot | 51.801 | 52.684 | met on the schematic |
-| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 48.58 | mV | fast_hot | 48.58 | 49.393 | met on the schematic |
-| largest step between adjacent trim codes | at most 3.5 | 3.2955 | mV | slow_cold | 3.2402 | 3.2955 | met on the schematic |
-| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.774 | ppm/C | fast_hot | 12.266 | 21.774 | met on the schematic |
-| untrimmed Vref sigma under mismatch | at most 15 | 7.5909 | mV | tt, sigma of 30 samples | 7.5909 | 7.5909 | met on the schematic |
-| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.45732 | mV | slow_cold temp=-40 | 0.072834 | 0.45732 | met on the schematic |
-| supply rejection at 10 kHz | at least 40 | 49.972 | dB | slow_cold | 49.972 | 50.461 | met on the schematic |
-| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 14.374 | us | fast_hot ramp_us=10 | 0 | 14.374 | met on the schematic |
-| buffer output against the selected node, worst channel | at most 2 | 0.0977 | mV | slow_cold | 0.039704 | 0.0977 | met on the schematic |
-| vdda current, test buffer off | at most 30 | 18.809 | uA | tt | 18.809 | 18.809 | met on the schematic |
-| phase margin of the error-amplifier loop | at least 45 | 79.798 | deg | slow_cold | 79.798 | 82.409 | met on the schematic |
-| phase margin of the test buffer into the tester pin | at least 45 | 55.529 | deg | fast_hot | 55.529 | 66.776 | met on the schematic |
+| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 750.57 | mV | tt | 750.57 | 750.57 | met on the schematic |
+| Vref at 27 C with the trim code that the search finds | at least 748, at most 752 | 751.37 | mV | fast_hot | 750.57 | 751.37 | met on the schematic |
+| Vref at the untrimmed code 16 less Vref at code 0 | at least 46 | 51.802 | mV | fast_hot | 51.802 | 52.684 | met on the schematic |
+| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 48.58 | mV | fast_hot | 48.58 | 49.394 | met on the schematic |
+| largest step between adjacent trim codes | at most 3.5 | 3.2953 | mV | slow_cold | 3.2404 | 3.2953 | met on the schematic |
+| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.765 | ppm/C | fast_hot | 12.259 | 21.765 | met on the schematic |
+| untrimmed Vref sigma under mismatch | at most 15 | 12.501 | mV | tt, sigma of 30 samples | 12.501 | 12.501 | met on the schematic |
+| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.4522 | mV | slow_cold temp=-40 | 0.070903 | 0.4522 | met on the schematic |
+| supply rejection at 10 kHz | at least 40 | 50.004 | dB | slow_cold | 50.004 | 50.501 | met on the schematic |
+| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 14.054 | us | fast_hot ramp_us=10 | 0 | 14.054 | met on the schematic |
+| buffer output against the selected node, worst channel | at most 2 | 0.046972 | mV | fast_hot | 0.012523 | 0.046972 | met on the schematic |
+| vdda current, test buffer off | at most 30 | 18.763 | uA | tt | 18.763 | 18.763 | met on the schematic |
+| phase margin of the error-amplifier loop | at least 45 | 77.341 | deg | slow_cold | 77.341 | 80.875 | met on the schematic |
+| phase margin of the test buffer into the tester pin | at least 45 | 55.474 | deg | fast_hot | 55.474 | 66.614 | met on the schematic |
 | Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
 | Vref after the tester's trim procedure in the model, buffer offset included | at most 5 |  | mV |  |  |  | not measured |
 | self-checking bench of the test-access controller | at most 0 |  |  |  |  |  | not measured |
@@ -118,8 +120,29 @@ model, the tester procedure and the test-access controller.
 | worst setup slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| temperature coefficient at typical | at most 30 | 12.266 | ppm/C | tt | 12.266 | 12.266 | met on the schematic (stretch) |
-| Vref noise at 10 kHz, from .noise | at most 300 | 669.18 | nV/rtHz | fast_hot | 504.91 | 669.18 | missed on the schematic (stretch) |
+| temperature coefficient at typical | at most 30 | 12.259 | ppm/C | tt | 12.259 | 12.259 | met on the schematic (stretch) |
+| Vref noise at 10 kHz, from .noise | at most 300 | 670.68 | nV/rtHz | fast_hot | 506.71 | 670.68 | missed on the schematic (stretch) |
+| Vref dip as the vref channel is selected with the buffer on | at most 150 | 113.2 | mV | fast_hot | 106.45 | 113.2 | met on the schematic |
+| time from selecting the vref channel to Vref within 0.5 mV of final | at most 10 | 5.8177 | us | slow_cold | 3.6716 | 5.8177 | met on the schematic |
+| largest shifter output held low by the safe state, vddd absent, vdda above 2.5 V | at most 300 | 0.020093 | mV | fast_hot ramp_us=10 | 7.9644e-05 | 0.020093 | met on the schematic |
+| Vref 50 us after vdda reaches 2.5 V with vddd absent, against the code-16 level | at most 1 | 0.014789 | % | tt ramp_us=1000 | 3.0295e-07 | 0.014789 | met on the schematic |
+| largest move of Vref from the start of vddd's ramp, against the code-16 level | at most 1 | 0.0067175 | % | tt ramp_us=1000 | 0.00093883 | 0.0067175 | met on the schematic |
+
+Untrimmed sigma is the row with the least margin. The sign-off's 30 samples give
+12.50 mV on the extracted core. 120 samples with another seed give 10.72 mV on
+the schematic (721.6 to 779.1 mV, `make sigma120`, doc/review/sigma120.txt) and
+10.1 mV on the extracted core over the 118 samples
+that ran (729.4 to 781.8 mV; two stopped ngspice near vdda = 0.76 V, listed
+in `signoff/pending`) (`make sigma120 VIEW=extracted`,
+doc/review/sigma120_extracted.txt).
+
+The drawn core alone (`signoff run signoff/vref_core.toml`, same CI run) ends
+SIGNOFF PASS, with no DRC error, an LVS match and its temperature row met on
+the extracted core:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| temperature coefficient of the extracted core, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.765 | ppm/C | fast_hot | 12.259 | 21.765 | met |
 
 ## Layout
 
@@ -196,7 +219,7 @@ more than the kit's 3.3 V rating of the HV devices.
 ![Vref over temperature](vref_temperature.png)
 
 Vref over -40 to 125 C at the code that the tc bench's search finds for each
-process corner at its supply (schematic, the sign-off run named under Results).
+process corner at its supply (extracted core, the CI run named under Results).
 The file is generated by `doc/plots.py` from that run's tc sweeps. On the 1 ms
 supply ramp Vref has settled before vdda reaches 2.5 V at every corner, so the
 start-up bench prints 0 us there.

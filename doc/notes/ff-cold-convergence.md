@@ -47,3 +47,11 @@ power-up deck at tt (stops near 2.29 us, vdda near 0.76 V). Each of the seven
 ran through with gear and chgtol at its default, with no change of time step,
 and so did every other sample of the 120 startup runs. The transient decks
 now leave chgtol at its default.
+
+On the extracted core, 2 of the 120 samples of `make sigma120 VIEW=extracted`
+(seed 11) stopped the power-up deck the same way near 2.3 us (vdda near
+0.76 V), at one of Q2's units. Each of the two ran through with trapezoidal
+integration, with chgtol=1e-13 or with the step held to 0.01 us, settling at
+732.5 and 762.1 mV, so the stop is numerical and moves with any small change
+of the integration. No setting has yet been shown to run every sample of both
+120-sample sets; the two samples stand in `signoff/pending`.
