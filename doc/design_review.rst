@@ -98,7 +98,7 @@ schematic unless it says extracted.
      - The noise stretch row misses as budgeted.
      - low (stretch)
      - Not fixed yet: 569 nV/rtHz at tt on the extracted core (CI run of
-       commit c074922), where the followers (217 nV/rtHz each), the branch B
+       commit 9636168), where the followers (217 nV/rtHz each), the branch B
        mirror top (201) and the input pair (168 each) dominate.
      - The noise bench prints the largest contributions; the miss stands in
        ``signoff/pending``.

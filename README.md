@@ -49,9 +49,8 @@ its digital inputs do.
 ## Results
 
 Every figure below comes from one CI run, `make check` in `.ci/run` on a clean
-clone of commit c074922 on 2026-12-25. It took 15.6 minutes on 8 cores, two of
-which a recorded review run was using at the time (signoff/vref.toml 14
-minutes, signoff/vref_core.toml under 2). The first table
+clone of commit 9636168 on 2026-12-25. It took 12.4 minutes on 8 cores
+(signoff/vref.toml 10.6 minutes, signoff/vref_core.toml under 2). The first table
 is `signoff run signoff/vref.toml` (verdict SIGNOFF OPEN: what failed is all on
 `signoff/pending`), copied from that run's `spec/table.md`. In every row the
 core (vref_core) is simulated from its extracted layout, and the start-up,
@@ -94,12 +93,13 @@ specification.
 | Vref 50 us after vdda reaches 2.5 V with vddd absent, against the code-16 level | at most 1 | 0.014789 | % | tt ramp_us=1000 | 3.0295e-07 | 0.014789 | met on the schematic |
 | largest move of Vref from the start of vddd's ramp, against the code-16 level | at most 1 | 0.0067175 | % | tt ramp_us=1000 | 0.00093883 | 0.0067175 | met on the schematic |
 
-The sigma row holds with less margin than 30 samples can show: 120 samples with
-another seed give 10.72 mV on the schematic (`make sigma120`,
+Untrimmed sigma is the row with the least margin. The sign-off's 30 samples
+give 12.50 mV on the extracted core. 120 samples with another seed give
+10.72 mV on the schematic (721.6 to 779.1 mV, `make sigma120`,
 doc/review/sigma120.txt) and 10.1 mV on the extracted core over the 118 samples
-that ran (729.4 to 781.8 mV; two stopped ngspice near vdda = 0.76 V, listed
-in `signoff/pending`)
-(`make sigma120 VIEW=extracted`, doc/review/sigma120_extracted.txt).
+that ran (729.4 to 781.8 mV, `make sigma120 VIEW=extracted`,
+doc/review/sigma120_extracted.txt). The other two stopped ngspice near
+vdda = 0.76 V and are listed in `signoff/pending`.
 
 The drawn core alone (`signoff run signoff/vref_core.toml`, same CI run) ends
 SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, its planted layout

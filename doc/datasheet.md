@@ -88,7 +88,7 @@ ptat causes is not measured yet.
 ## Results
 
 Every figure below comes from one CI run, `make check` in `.ci/run` on a clean
-clone of commit c074922 on 2026-12-25. The first table is
+clone of commit 9636168 on 2026-12-25. The first table is
 `signoff run signoff/vref.toml` (verdict SIGNOFF OPEN: what failed is all on
 `signoff/pending`), copied from that run's `spec/table.md`. In every row the
 core is simulated from its extracted layout and the other blocks from their
@@ -132,9 +132,9 @@ Untrimmed sigma is the row with the least margin. The sign-off's 30 samples give
 12.50 mV on the extracted core. 120 samples with another seed give 10.72 mV on
 the schematic (721.6 to 779.1 mV, `make sigma120`, doc/review/sigma120.txt) and
 10.1 mV on the extracted core over the 118 samples
-that ran (729.4 to 781.8 mV; two stopped ngspice near vdda = 0.76 V, listed
-in `signoff/pending`) (`make sigma120 VIEW=extracted`,
-doc/review/sigma120_extracted.txt).
+that ran (729.4 to 781.8 mV, `make sigma120 VIEW=extracted`,
+doc/review/sigma120_extracted.txt). The other two stopped ngspice near
+vdda = 0.76 V and are listed in `signoff/pending`.
 
 The drawn core alone (`signoff run signoff/vref_core.toml`, same CI run) ends
 SIGNOFF PASS, with no DRC error, an LVS match and its temperature row met on
