@@ -40,10 +40,10 @@ to vdda sets the dominant pole and makes vg follow the supply.
 The start-up circuit pulls vg and vcas down until Q2 conducts. It compares vb
 with ptat through a PMOS pair with a 2:1 width ratio and lets go once the drop
 across R2 passes 32 to 47 mV, 64 to 83% of the operating current over the
-three corners (`make deadband`, doc/review/deadband.txt). This lies 25 to 41% of
+three corners (`make deadband`, doc/review/deadband.txt, schematic). This lies 25 to 41% of
 the operating current above the dead band in which the core can balance at low
 current with both diodes off (see the design review). After release it draws
-0.21 uA at tt (idd bench).
+0.21 uA at tt (`make branches`, doc/review/branches.txt, schematic).
 
 The supply current at tt is 18.8 uA with the test buffer off (idd bench). On the
 schematic (`make branches`, doc/review/branches.txt) it splits into 5.65 uA
@@ -209,7 +209,7 @@ to the kit's deck. The LU.b figure samples the N+ areas on a 0.1 um grid.
 | atest load | 50 pF in parallel with 1 MOhm |
 
 The npn13G2 card states a VBE range down to 0.65 V. In the tc sweeps of the
-sign-off run Q2 falls below it above -15 to -10 C and Q1 above 40 to 45 C, and
+CI run named under Results (extracted core) Q2 falls below it above -15 to -10 C and Q1 above 40 to 45 C, and
 Q2's VBE reaches 0.42 to 0.43 V at 125 C, so the model there is an extrapolation. At
 vdda = 3.6 V the gates of the level-shifter outputs and the trim switches see
 more than the kit's 3.3 V rating of the HV devices.
