@@ -7,14 +7,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: power check test layout pex signoff review deadband headroom r3sweep branches units clean \
+.PHONY: power check test layout pex rtl model plots signoff review deadband headroom r3sweep branches units clean \
 	startup_mismatch sigma120 sequencing_mismatch trim_extremes crossings
 
 # typical power-up: Vref, iref and supply current
 power:
 	$(SIGNOFF) sim signoff/vref.toml power --corner tt | grep -E '^power|row function_tt'
 
-check: test layout pex signoff
+check: test layout pex rtl model signoff
 
 # drawn core: Magic writes the GDS, EXTBlock goes over the rppd bodies (Magic
 # leaves it out), and the two measured kit rules are printed
@@ -34,6 +34,26 @@ pex:
 	rm -f build/extracted/vref_core.spice build/extracted/vref_core.pex.spice
 	$(SIGNOFF) extract layout/extract.toml vref_core
 	$(PYTHON) layout/pex.py build/extracted/vref_core.spice build/extracted/vref_core.pex.spice
+
+# the controller as ngspice's d_cosim loads it (benches/cosim.sp)
+rtl: build/rtl/vref_tac.vvp
+
+build/rtl/vref_tac.vvp: rtl/vref_tac.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# behavioural model for benches/model.py and benches/tester.py
+# OpenVAF compiles for the build host's CPU by default; generic code runs on
+# every CI machine.
+model: build/model/vref.osdi
+
+build/model/vref.osdi: model/vref.va
+	@mkdir -p build/model
+	openvaf --target_cpu generic $< -o $@
+
+# datasheet plots from the last signoff run of signoff/vref.toml
+plots:
+	$(PYTHON) doc/plots.py
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -36,5 +36,10 @@ if op1.core_on > 0.03
 else
   echo "core in its zero-current state: no figure"
 end
+
+* sweep for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_sweep.txt rej
 .endc
 .end

@@ -39,7 +39,7 @@ Rvdd_set vdd_set 0 1
 .option reltol=1e-4 rshunt=1e12 method=gear
 .tran 0.1u {ramp_us*1u+200u} 0 {max(0.05u, ramp_us*0.25n)}
 .control
-save v(vref) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vdd_set)
+save v(vref) v(vdda) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vdd_set)
 run
 let ramp = v(ramp_us)[0] * 1e-6
 let t0 = ramp * 2.5 / v(vdd_set)[0]
@@ -70,5 +70,10 @@ if vfin_mv > 720 and vfin_mv < 780 and core_on > 0.03
 else
   echo "Vref after 200 us of flat supply is $&vfin_mv mV, outside 720 to 780 mV: no figure"
 end
+
+* waveforms for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vref) v(vdda)
 .endc
 .end

@@ -11,57 +11,16 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from vref import box, spice, trim  # noqa: E402
+from vref.macro import (BITS, INPUTS, check_core, deck, kit_osdi, netlist, required_file,  # noqa: E402,F401
+                        set_code, work_folder)
 
 TARGET_MV = 750.0
-BITS = 5
-CORE_ON_V = 0.030
 TEMPS_C = np.arange(-40.0, 126.0, 5.0)
 PROBES = ["v(vref)", "v(xtop.vb)", "v(xtop.ptat)"]
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-INPUTS = ["trim0", "trim1", "trim2", "trim3", "trim4", "sel_vref", "sel_vbe1", "sel_ptat", "buf_en"]
 
 
 def note(text):
     print(f"tc: {text}", file=sys.stderr)
-
-
-def required_file(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RuntimeError(f"{name} is not set")
-    if not Path(value).is_file():
-        raise RuntimeError(f"{name} names {value}, which is not a file")
-    return Path(value).resolve()
-
-
-def netlist(header, cells, extra, top):
-    lines = [
-        f".include {header}",
-        f".include {cells}",
-        *[f".include {path}" for path in extra],
-        f".include {top}",
-        f".include {ROOT / 'benches' / 'harness.sp'}",
-        "XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top",
-        "Vsup vsup 0 dc {vdd}",
-        "Vddd vddd 0 {vddd}",
-        "",
-        "* without rshunt the -40 C point of the sweep takes minutes to converge",
-        ".option reltol=1e-4 rshunt=1e12",
-        "",
-        "* digital inputs, all low until the control section sets the code",
-    ]
-    lines += [f"V{name} {name}_s 0 dc 0" for name in INPUTS]
-    return "\n".join(lines)
-
-
-def set_code(code):
-    """Control lines that put a trim code on the sources; `high` holds vddd."""
-    return [f"alter vtrim{bit} dc = {'$&high' if code >> bit & 1 else '0'}" for bit in range(BITS)]
-
-
-def deck(title, body, control):
-    lines = [title, body, "", ".control", "set wr_singlescale", "set wr_vecnames", "let high = @vddd[dc]"]
-    return "\n".join(lines + control + [".endc", ".end"])
 
 
 def forced_code():
@@ -75,23 +34,11 @@ def forced_code():
     return int(value)
 
 
-def check_core(label, data):
-    """Raise when a point sits in the zero-current state."""
-    swing = data["v(xtop.vb)"] - data["v(xtop.ptat)"]
-    off = swing <= CORE_ON_V
-    if np.any(off):
-        raise RuntimeError(f"{label}: the core is off (vb - ptat {1e3 * swing[off].min():.1f} mV)")
-
-
 def main():
     header = required_file("SIGNOFF_HEADER")
     cells = required_file("SIGNOFF_NETLIST")
-    if not os.environ.get("SIGNOFF_DIR") or not Path(os.environ["SIGNOFF_DIR"]).is_dir():
-        raise RuntimeError("SIGNOFF_DIR is not set or is not a folder")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    if not os.environ.get("PDK_ROOT"):
-        raise RuntimeError("PDK_ROOT is not set")
-    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    folder = work_folder()
+    models = kit_osdi()
     top = ROOT / "cells" / "vref_top.spice"
     if not top.is_file():
         raise RuntimeError(f"{top} is missing")
@@ -106,7 +53,7 @@ def main():
 
     # The OSDI models must be loaded before the decks are read, so they go in a
     # start-up file beside the decks, built on the one that signoff provides.
-    spice.spiceinit(folder, [models / name for name in OSDI])
+    spice.spiceinit(folder, models)
     body = netlist(header, cells, extra, top)
 
     # deck 1, once for each code that the search asks for, at 27 C

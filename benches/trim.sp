@@ -27,6 +27,7 @@ op
 set high = $&v(vddd)
 set off = 0
 set stepmax = 0
+set codes_mv = ( )
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let rest = $code
   let bit = 0
@@ -43,6 +44,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   op
   let mv = v(vref) * 1000
+  set codes_mv = ( $codes_mv $&mv )
   if v(xtop.vb) - v(xtop.ptat) < 0.03
     set off = 1
   end
@@ -86,5 +88,14 @@ if $off = 0
 else
   echo "core in its zero-current state at some code: no figure"
 end
+
+* per-code values for the datasheet plot
+setplot new
+compose code start=0 stop=31 step=1
+compose vref_mv values $codes_mv
+setscale code
+set wr_singlescale
+set wr_vecnames
+wrdata trim_codes.txt vref_mv
 .endc
 .end

@@ -6,8 +6,7 @@ concrete cases through it at the worst corner. The first landing (every
 transistor row met on the schematic) and the plan for the drawn core, the
 model, the tester and the controller were reviewed the same way. Each finding
 below has its failing case, its severity, the fix that the design carries, and
-the run that covers it. A run marked "owed" belongs to a part not built yet and
-stands in ``signoff/pending``. Figures in the failing cases come from the
+the run that covers it. Figures in the failing cases come from the
 reviews, worked by hand from the kit's model cards or from runs outside CI;
 figures in the last column come from the runs named there, each on the
 schematic unless it says extracted.
@@ -117,7 +116,10 @@ schematic unless it says extracted.
      - A glitch frame could lock the tester out of the controller.
      - low
      - The controller compares every 16-bit frame with the key while locked.
-     - Owed with the controller.
+     - Row tac_bench: the protocol testbench sends glitch frames and wrong keys
+       before good ones in its directed and seeded random sequences; the
+       planted fault that compares the key on the first frame only must fail
+       it.
    * - L4
      - Shifter inputs at vddd 1.08 V and -40 C against the PMOS pair at 3.6 V.
      - medium
@@ -148,7 +150,11 @@ schematic unless it says extracted.
      - rst_n must clear every register asynchronously, and pass-through of
        trim_pin must need no clock edge; the tac_reset bench must hold test_clk
        still from power-up until the outputs are checked.
-     - Owed with the controller (listed in ``signoff/pending``).
+     - Row tac_reset (bench ``tac_sim``, Icarus): every output known while
+       rst_n is held and after its release with test_clk still, and the
+       protocol testbench checks trim after each trim_pin change with no
+       clock edge between. Bench ``cosim`` releases rst_n with test_clk still
+       and reads the chip's code 16 through pass-through at every corner.
    * - X1
      - The three sign-off corners leave the crossings of the ranges unshown:
        fast and hot at low supply, slow and cold at high supply, and passives
@@ -211,7 +217,12 @@ schematic unless it says extracted.
      - medium
      - The model fault goes into a block that stays schematic and feeds the
        model (the test buffer's input pair).
-     - Owed with the model and tester (fault_model in ``signoff/pending``).
+     - Row tester_typical of ``signoff/vref.toml`` (tester bench at tt, one
+       run without samples) and its planted fault
+       ``tests/faults/buffer_input_pair_width.patch``, the feedback-side input
+       device drawn 30 um wide against 40 um: the buffer offset becomes
+       -29.0 mV and the trimmed Vref misses 750 mV by 30.07 mV against 5
+       (0.57 mV without the fault; single-bench run at tt, extracted core).
    * - G3
      - The sequencing bench on every corner, ramp and sample with a 500 us hold,
        and faults that rerun 30 samples, would push CI past 30 minutes.
@@ -226,14 +237,22 @@ schematic unless it says extracted.
      - high
      - The reset test drives rst_n high, then low with an edge after time zero,
        with test_clk still; no initialiser in rtl/.
-     - Owed with the controller (tac_reset in ``signoff/pending``).
+     - Row tac_reset: rst_n starts as X, rises at 2 ns and falls at 5 ns with
+       test_clk still, and no output is X or Z during or after reset. The
+       controller's planted fault (``tests/faults/tac_key_first_frame.patch``)
+       must fail tac_bench in the sign-off run.
    * - G5
      - The macro with its controller in d_cosim at tt alone leaves slow_cold and
        fast_hot unshown.
      - medium
      - The d_cosim bench runs at the three corners with the bridges' high level
        at vddd.
-     - Owed with the controller (vref_cosim in ``signoff/pending``).
+     - Bench ``cosim`` (benches/cosim.sp) at every corner, extracted core:
+       vref_tac in Icarus through d_cosim, rst_n asserted by an edge at
+       0.5 us, the tester's frames through 1 kOhm with 1 ns edges, bridges
+       high at vddd. Rows cosim_atest (atest against vbe1, at most 2 mV) and
+       cosim_trim (forced code 31 against the chip's code 16, at least
+       46 mV).
    * - D1
      - The NMOS bias devices of the drawn core sat 21.6 um from the nearest
        substrate tie. The kit's deck passed them, because it flags an N+ area

@@ -111,9 +111,11 @@ fault caught by LVS, and the temperature row on the extracted core:
 
 ## Running it
 
-The project needs ngspice 45, Magic, the IHP SG13G2 kit under `$PDK_ROOT`,
-Python 3 with numpy, scipy, pytest, matplotlib and klayout, and `signoff`, the
-sign-off command installed on the design machines. `signoff` runs every bench at the corners of
+The project needs ngspice 45 (with its d_cosim bridge to Icarus), Magic,
+OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy,
+pytest, matplotlib and klayout, and `signoff`, the sign-off command installed
+on the design machines. `signoff` runs every bench at the corners of
 the specification and judges each figure against the locked limits. Only a run
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that what
 failed is all on the list of open items in `signoff/pending`.
@@ -124,8 +126,11 @@ make check
 ```
 
 `make check` runs the Python tests, draws the core (`make layout`), extracts
-it (`make pex`), then runs `signoff run` on each configuration in `signoff/`
-and prints `signoff/pending`. `signoff/vref.toml` judges every row of the
+it (`make pex`), compiles the model with OpenVAF (`make model`) and the
+controller with Icarus for ngspice's d_cosim (`make rtl`), then runs
+`signoff run` on each configuration in `signoff/` and prints
+`signoff/pending`. `make plots` redraws the datasheet's plots from the last
+sign-off run. `signoff/vref.toml` judges every row of the
 specification on the whole macro with the extracted core, and
 `signoff/vref_core.toml` judges the drawn core alone: DRC, LVS and the
 temperature row. `make` alone powers the macro up at
@@ -142,7 +147,10 @@ cores (`JOBS`).
 | cells/ | one block a file: vref_core (with R4 and its trim), vref_startup, vref_lshift, vref_vdet, vref_mux, vref_buffer, and vref_top, which wires them |
 | layout/ | the core's layout in Magic Tcl (arrays, MOS block and the top cell that wires them), the EXTBlock step and the netlist that the sign-off simulates |
 | benches/ | ngspice decks, the tc command bench, review runs and block unit benches |
-| vref/ | Python: box-method TC, trim search, ngspice helpers, noise breakdown, the two kit rules measured on the GDS |
+| model/ | the Verilog-A model of Vref(T, VDD, trim) |
+| rtl/ | vref_tac, the test-access controller, and its Icarus testbenches |
+| flow/ | vref_tac through the kit's OpenROAD flow at the slow and fast Liberty corners |
+| vref/ | Python: box-method TC, trim search, the tester's procedure, model fitting, ngspice helpers, noise breakdown, the two kit rules measured on the GDS |
 | signoff/ | the two configurations, the locked limits and the list of open items |
 | tests/ | pytest, planted faults |
 | doc/ | design review table, review-run records, design notes |
