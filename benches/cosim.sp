@@ -3,7 +3,8 @@ durable-vref macro with its test-access controller, tester frames at real edges
 * lines reach it through 1 kOhm with 1 ns edges, and its outputs drive the
 * macro's digital inputs from vddd through the harness's 1 kOhm. rst_n falls
 * at 0.5 us, after vddd is up, and rises at 20 us with test_clk still. From
-* 25 us the tester sends the key, then the word {vbe1, override, code 31}.
+* 25 us the tester sends the key, then the word {vbe1, override, code 31},
+* and atest and Vref are read 37 us after the update.
 
 .include cells/vref_top.spice
 .include benches/harness.sp
@@ -37,7 +38,7 @@ Atac_out [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sel_vref d_sel_vbe1 d_sel_pt
 
 .option reltol=1e-4 rshunt=1e12 method=gear interp
 .control
-save v(atest) v(vref) v(xtop.vbe1) v(xtop.vb) v(xtop.ptat) v(trim0_s) v(trim4_s) v(sel_vbe1_s) v(buf_en_s)
+save v(atest) v(vref) v(xtop.vbe1) v(update_us)
 tran 0.1u 65u 0 0.05u
 meas tran vref_chip find v(vref) at=24u
 meas tran vref_forced find v(vref) at=64u
@@ -47,5 +48,28 @@ let trim_step_mv = 1000 * (vref_forced - vref_chip)
 let atest_error_mv = 1000 * abs(vbe1_read - vbe1_node)
 echo "trim_step_mv = $&trim_step_mv"
 echo "atest_error_mv = $&atest_error_mv"
+
+* settling from the update edge: the last output point (0.1 us apart, interp)
+* at which atest is over 0.5 mV from vbe1, or Vref over 0.5 mV from its final value
+let update = v(update_us)[0]
+let atest_off = abs(v(atest) - v(xtop.vbe1)) gt 0.5m
+let vref_off = abs(v(vref) - vref_forced) gt 0.5m
+let first = floor(update * 10)
+let atest_last = first
+let vref_last = first
+let index = first
+while index < length(time)
+  if atest_off[index]
+    let atest_last = index
+  end
+  if vref_off[index]
+    let vref_last = index
+  end
+  let index = index + 1
+end
+let atest_settle_us = (atest_last + 1) / 10 - update
+let vref_settle_us = (vref_last + 1) / 10 - update
+echo "atest_settle_us = $&atest_settle_us"
+echo "vref_settle_us = $&vref_settle_us"
 .endc
 .end

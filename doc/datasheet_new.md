@@ -1,0 +1,369 @@
+# durable-vref datasheet
+
+durable-vref is a 750 mV bandgap voltage reference with a matching bias-current
+output, for IHP SG13G2 on a 2.5 to 3.6 V analog supply. It uses the kit's 3.3 V
+devices only. A 5-bit trim on R4 sets the level in steps of about 3.3 mV, and a
+test path lets the production tester read Vref, VBE1 and the PTAT node through
+a unity-gain buffer on the atest pin. A small test-access controller
+(vref_tac, standard cells on the 1.2 V supply) lets the tester unlock the test
+path with a key and override the trim pins.
+
+Every figure on this page comes from the sign-off run named under Results,
+unless it names another run. In that run the core (vref_core: the bandgap, the
+mirror, the amplifier, R4 and its trim) is simulated from its extracted layout,
+the start-up, detector, level shifters, mux and buffer from their schematics
+with estimated wire loads, and the controller in Icarus. Figures of the model
+say so.
+
+## How it works
+
+Two npn13G2 stacks set the temperature behaviour. Q1 is two unit devices carrying
+twice the branch current, Q2 is twenty units carrying the branch current, so the
+current density ratio is 20 and dVBE = VT ln 20, 77.5 mV at 27 C by the formula
+(79.1 mV across R2 at tt in the power bench, with the devices' own ideality and
+base currents). The error amplifier forces vb to equal vbe1. The current through
+R2 is then dVBE/R2 (PTAT) and the current through R3 is VBE1/R3 (CTAT). Their
+sum flows in every mirror branch, and the output branch drops it across R4:
+
+    Vref = R4 (VBE1/R3 + VT ln 20 / R2)
+
+R1 = R3/2 across Q1 makes branch A carry the same split as branch B. All
+resistors are strings of one 14-square rppd unit (about 3.5 kOhm at the kit's
+nominal sheet resistance): R2 = 22, R3 = 104, R1 = 52 units, and R4 = 69 2/3
+units plus the trim segments. Since only ratios of the same unit appear in
+Vref, the resistor's own temperature coefficient and its contact heads cancel.
+They do not cancel in iref, which is the same branch current, so iref falls
+with temperature as the rppd resistance rises.
+
+The amplifier lifts vbe1 and vb by a PMOS gate-source voltage with source
+followers so that its NMOS input pair stays saturated at -40 C and 2.5 V. Its
+output drives the gates of a wide-swing cascode PMOS mirror, and a 2 pF MIM
+capacitor from vg to vdda sets the dominant pole and makes vg follow the supply.
+
+The start-up circuit pulls vg and vcas down until Q2 conducts. It compares vb
+with ptat through a PMOS pair with a 2:1 width ratio and lets go once the drop
+across R2 passes 32 to 47 mV, 64 to 83% of the operating current over the three
+corners (`make deadband`, doc/review/deadband.txt, schematic). This lies 25 to
+41% of the operating current above the dead band in which the core can balance
+at low current with both diodes off (see the design review). After release it
+draws 0.21 uA at tt (`make branches`, doc/review/branches.txt, schematic).
+
+The supply current at tt is @IDD@ uA with the test buffer off (idd bench). On
+the schematic (`make branches`, doc/review/branches.txt) it splits into
+5.65 uA in branch A, 2.83 uA in each of branch B, the Vref branch and the iref
+branch, 1.44 uA in the amplifier's followers, 1.52 uA in its tail, 0.74 uA
+each in the tail reference and the vcas bias, 0.21 uA in the start-up and
+0.03 uA in the rest.
+
+## Ports
+
+The analog macro, vref_top:
+
+| Port | Dir | Domain | Meaning |
+|---|---|---|---|
+| vdda, vss | supply | 2.5 to 3.6 V | analog supply and ground (substrate) |
+| vddd | supply | 1.08 to 1.32 V | level-shifter inputs |
+| vref | out | vdda | 750 mV into 5 pF and a reference buffer's gate |
+| iref | out | vdda | about 2.8 uA sourced (VBE1/R3 + dVBE/R2), compliance from 0 V to vdda less 1.2 V |
+| atest | out | vdda | test buffer output to the tester pin, floating while the buffer is off |
+| trim4 to trim0 | in | vddd | trim code, 16 is the untrimmed default |
+| sel_vref, sel_vbe1, sel_ptat | in | vddd | test mux channel, at most one high |
+| buf_en | in | vddd | test buffer enable |
+
+While vddd is absent the macro holds code 16 with the test path off, whatever
+its digital inputs do.
+
+The controller, vref_tac (rtl/vref_tac.sv), sits in the chip's digital logic
+on vddd and drives the macro's digital inputs:
+
+| Port | Dir | Meaning |
+|---|---|---|
+| rst_n | in | asynchronous reset, active low: locked, pass-through, test path off |
+| test_clk | in | tester clock, up to 20 MHz |
+| test_data, test_frame | in | serial data and frame, sampled on the rising edge of test_clk |
+| trim_pin[4:0] | in | the chip's static trim code (fuses or registers), passed through to trim while not overridden |
+| trim[4:0] | out | to trim4 to trim0 of the macro |
+| sel_vref, sel_vbe1, sel_ptat, buf_en | out | to the macro's inputs of the same names |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| vdda | 2.5 to 3.6 V |
+| vddd | 1.08 to 1.32 V |
+| Temperature | -40 to 125 C |
+| Vref load | 5 pF and a MOS gate |
+| iref load | any load that keeps the pin between 0 V and vdda less 1.2 V (benches use a diode-connected HV NMOS) |
+| atest load | 50 pF in parallel with 1 MOhm |
+
+The npn13G2 card states a VBE range down to 0.65 V. In the tc sweeps of the
+sign-off run Q2 falls below it above -15 to -10 C and Q1 above 40 to 45 C, and
+Q2's VBE reaches 0.42 to 0.43 V at 125 C, so the card there is an
+extrapolation. At vdda = 3.6 V the gates of the level-shifter outputs and the
+trim switches see more than the kit's 3.3 V rating of the HV devices.
+
+## Electrical characteristics
+
+Over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss with the
+worst-case passives and npn, 2.5 V, -40 C) and fast_hot (ff with the best-case
+passives and npn, 3.6 V, 125 C), with vddd at 1.2, 1.08 and 1.32 V. "Typ" is
+tt. Min and max are the least and greatest over the three corners, and the
+corner that gives each is named. The source column says whether the figure
+comes from the extracted core (with the other blocks as schematic), from the
+model, or from the controller's logic runs.
+
+@ELECTRICAL@
+
+## Trim
+
+| Code | Effect |
+|---|---|
+| 16 | untrimmed default, @VREF16@ mV at tt (power bench) |
+| 0 | @DOWN@ mV below code 16 over the three corners (trim bench) |
+| 31 | @UP@ mV above code 16 over the three corners (trim bench) |
+
+No step between adjacent codes exceeds @STEP@ mV (trim bench, three corners).
+Each trim bit inserts a segment of R4 when high. A segment is three parallel
+strings of 2^k units, so the LSB is a third of a unit (0.44% of the 75 units
+of R4 at code 16), built with the same width and head share as the rest of R4.
+Each segment is shorted by an HV NMOS switch at the ground end whose
+on-resistance is at most a fortieth of the segment at slow_cold.
+
+![Vref against trim code](vref_trim.png)
+
+Trim changes R4 only, so it moves Vref but not iref, and it corrects the level
+of Vref but not a temperature coefficient that mismatch leaves behind.
+
+## Test access
+
+### Protocol
+
+After rst_n the controller is locked. It passes trim_pin straight to trim with
+no clock edge, and it holds every select and buf_en low. The tester talks to it
+in frames. A frame is the run of bits that test_clk samples while test_frame is
+high, most significant bit first, and the frame is acted on at the first rising
+edge that samples test_frame low again. The tester therefore gives at least one
+clock with test_frame low after each frame.
+
+While locked, the controller compares every 16-bit frame with the key, A5C3
+(hexadecimal), and a match unlocks it. Any other frame, including a glitch of a
+few bits or a wrong key, is ignored, and the next frame is compared again, so a
+stray frame never locks the tester out. Once unlocked, each 8-bit frame is a
+control word:
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 7:6 | chan | 0 test path off, 1 vref, 2 vbe1, 3 ptat; buf_en is high for 1 to 3 |
+| 5 | override | 1: trim takes the word's code; 0: trim follows trim_pin |
+| 4:0 | trim | the code used while override is 1 |
+
+The word goes to a shadow register as it is shifted in, and the outputs take it
+only at the end of the frame, all on the same edge. A frame of any other length
+changes no output (the bit counter stops at 17, so a long frame is never taken
+for a short one). Only rst_n locks the controller again. For example, the word
+BF (hexadecimal) selects vbe1 with the buffer on and forces code 31, and the
+word 00 switches the test path off and returns the trim to trim_pin.
+
+### Timing
+
+| Parameter | Value |
+|---|---|
+| test_clk period | at least 50 ns |
+| test_data and test_frame setup before the rising edge of test_clk | 20 ns |
+| test_data and test_frame hold after the rising edge | 2 ns |
+| rst_n release | with test_clk still, at least 20 ns before the first rising edge |
+| outputs after the update edge | within 20 ns, then through the level shifters |
+| atest after a select, before it is read | 10 us |
+
+The setup, hold and output figures are the budgets that the controller's flow
+is timed against, with 5% derate at the slow and fast Liberty corners
+(tac_flow bench: worst setup slack @SETUP@ ns, worst hold slack @HOLD@ ns,
+@DRC@ violations after detailed routing, about @AREA@ um2 of standard cells).
+
+Selecting the vref channel disturbs Vref. The mux's idle clamp holds the buffer
+input at ground, and when sel_vref rises that node's gate charge is shared with
+the 5 pF on vref. With the buffer on, Vref dips by at most @DIP@ mV and is back
+within 0.5 mV of its final value within @SETTLE@ us (select bench, three
+corners). The tester must therefore wait at least 10 us after selecting the
+vref channel before it reads atest. After selecting vbe1, the cosim bench reads
+atest 37 us after the update edge; a settling time for the vbe1 and ptat
+channels is not measured separately.
+
+### The macro with its controller
+
+The cosim bench (benches/cosim.sp) runs vref_tac in Icarus inside the
+transistor-level macro through ngspice's d_cosim at each corner. rst_n falls
+0.5 us after power-up and rises at 20 us with test_clk still, so the chip's
+code 16 comes through pass-through. From 25 us the tester's lines, driven
+through 1 kOhm with 1 ns edges at vddd, send the key and then the word BF.
+atest then reads vbe1 within @COSIM_ATEST@ mV, and Vref rises by
+@COSIM_TRIM@ mV to code 31 (rows cosim_atest and cosim_trim, three corners).
+
+### Power sequencing
+
+While vddd is absent, a detector on vdda forces code 16, every select low and
+the test buffer off. vddd can therefore come up long after vdda: with vddd held
+at 0 V for 100 us after vdda reaches 2.5 V, Vref is within @SEQ_EARLY@% of its
+code-16 level 50 us after vdda reaches 2.5 V, the forced shifter outputs stay
+below @SEQ_SAFE@ mV, and Vref moves by less than @SEQ_HOLD@% as vddd ramps
+(sequencing bench, every corner on both supply ramps). The test buffer draws
+no current when disabled, and its output floats.
+
+## Tester's procedure
+
+The production tester trims each die at 27 C, with the die's trim_pin at
+code 16. The frames and waits below are the tester program's, and the decisions
+(the VBE1 window and the code search) are in vref/tester.py, which takes each
+reading from a function that selects a channel and a code and returns atest:
+
+1. Reset the controller, send the key, and select vbe1 with the buffer on.
+   Wait 10 us and read atest.
+2. Reject the die if VBE1 reads outside 620 to 720 mV. VBE1 lies between 661
+   and 675 mV over the three corners and the 30 mismatch samples, so a reading
+   outside the window means a dead or parked core or a broken test path. VBE1
+   is not used as a die temperature, because its spread over process is worth
+   several kelvin.
+3. Select vref, and search the code with vref/trim.py: a successive
+   approximation from the top bit for the highest code at or below 750 mV, then
+   the better of that code and its neighbours (a tie goes to the lower code).
+   Each trial code is sent as a control word with override set, and atest is
+   read 10 us after it. A die whose reading cannot reach 750 mV within the trim
+   range is rejected.
+4. Store the chosen code where the chip's trim_pin reads it (fuses, for
+   example), and reset the controller.
+
+The reading carries the test buffer's offset, so the trimmed Vref carries it
+too. The tester bench runs the procedure against the model of each of 30
+fixed-seed mismatch samples at tt. Each sample's model takes VBE1, dVBE and the
+amplifier offset from a run of that sample's macro (extracted core) at 27 C,
+and the buffer's offset at the vbe1 and vref levels from the same run. The
+trimmed Vref of the model lies within @TESTER_MAX@ mV of 750 mV in every sample
+(row tester, at most 5 mV), with codes from @CODE_MIN@ to @CODE_MAX@; at tt
+without mismatch it lies @TESTER_TT@ mV away (row tester_typical).
+
+The model leaves out the mismatch of the mirror and of the resistor strings,
+which no node voltage of the macro separates from the rest. A sample's model
+therefore lies a few millivolts from that sample's circuit before trim (up to
+6.7 mV over the 30 samples in the single-bench runs). This changes the code
+that the tester picks but hardly its final error, which the trim step and the
+buffer offset set.
+
+## Model
+
+model/vref.va is a Verilog-A model of the macro, compiled with OpenVAF by
+`make model`. Its ports are those of vref_top, so it can stand in for the
+macro in a chip-level simulation. Trim and the selects are pins that count as
+high above half of vddd, and with vddd below 0.6 V the model holds code 16
+with the test path off, as the macro does. It computes, with T in kelvin,
+T0 = 300.15 K, dT = T - T0 and dV = vdda - 3.3 V:
+
+    VBE1  = vg0 - (vg0 - vbe0) T/T0 - eta VT ln(T/T0)
+    dVBE  = VT (ln neff0 + neff_tc (T/T0 - 1))
+    vos   = vos0 + vos_tc dT + vos_vdd dV
+    Ru    = ru0 (1 + ru_tc1 dT + ru_tc2 dT^2)
+    R4    = Ru (209 + code)/3 + sum over bits k that are low of ron_k s(T, vdda)
+    I     = (VBE1 + vos)/(104 Ru) + (dVBE + vos)/(22 Ru)
+    Vref  = R4 I,  iref = I
+    atest = node + buf_offset + buf_slope (node - 0.75 V)
+
+where s(T, vdda) scales the trim switches' on-resistance with temperature and
+supply by two quadratics. Every parameter comes from a block run at the same
+corner, never from a fit of Vref itself. The model bench runs the macro with
+the extracted core over -40 to 125 C and over the supply at the code that the
+trim search finds, and fits VBE1 (vg0, vbe0, eta), dVBE (neff0, neff_tc) and
+the amplifier offset vb - vbe1 (vos0, vos_tc, vos_vdd) to its node voltages;
+it fits Ru and the switch resistances to a run of one rppd unit and the five
+trim switches, drawn as in the core; and it reads the buffer offset at the
+vbe1 and vref levels. At tt it gives:
+
+@MODEL_PARAMS@
+
+vg0 and eta are effective values. They absorb the temperature dependence of
+Q1's own bias current, which falls with temperature as iref does, so vg0 is not
+the band gap of silicon. Over -40 to 125 C at tt the model follows the
+extracted core's Vref within @MODEL_ERR@ mV (row model, at most 2 mV).
+
+![Model against the extracted core](vref_model.png)
+
+The model holds the operating point only. It has no start-up, settling, select
+kick or noise, no mismatch of its own (a sample's parameters are put on its
+model card), and it is fitted at one corner at a time. Outside -40 to 125 C
+and 2.5 to 3.6 V it extrapolates.
+
+## Layout
+
+![The drawn core](vref_core_layout.png)
+
+The core is drawn by `layout/vref_core.tcl` in Magic with the kit's device
+generators and its npn13G2 cell (`make layout`; the picture is generated from
+that GDS by `doc/layout_png.py`). It measures 176.1 by 207.4 um (0.037 mm2).
+The sign-off finds no DRC error in the kit's deck and an LVS match of all 402
+devices, and simulates the extracted netlist. That netlist is Magic's
+extraction with capacitance only, with three edits that `make pex` makes and
+that move no node voltage: selft=0 on every npn13G2 as in the schematic,
+shorted dummies left out, and the parallel fingers of each MOS device joined
+into one instance with the summed width.
+
+The core has three parts, joined by a routing channel between the resistor
+array's port tabs and the MOS block's trim pads.
+
+- The npn array is 7 by 7 sites of the kit's cell at a pitch of 5.8 by 6.21 um.
+  Q1's two units sit either side of the centre of the middle row, Q2's twenty
+  surround them, and the three inner sites of the centre column and the whole
+  outer ring are dummies with every terminal on vss. The centroids of Q1 and Q2
+  both fall on the array centre.
+- The resistor array holds the 346 rppd units (1 by 13.5 um) of R1, R2, R3, R4
+  and the trim segments in five mirror-symmetric rows of 73 sites at a 1.6 um
+  pitch, every unit in the same orientation, with dummies at the ends of every
+  row. Each resistor's centroid lies on the array centre in x, and within 0.03
+  of a row pitch in y (R4's main string, whose odd unit sits in the middle of
+  the bottom row).
+- The MOS block holds the five mirror tops in one row ordered
+  D A1 A2 B R I I R B A2 A1 D (two 4 um fingers each, dummies at the ends), the
+  cascodes in the same order in the row below, the load pair, the follower pair
+  and the input pair each as D A B B A D, and the bias devices and trim switches.
+  The 36 by 36 um compensation capacitor sits over the bias devices and
+  switches.
+
+Two of the kit's rules are also measured on the GDS by the project's own script
+(`vref/layout_rules.py`, run by `make layout`). The kit's DRC deck in the
+sign-off run remains the gate.
+
+| Rule | Limit | Measured | Margin |
+|---|---|---|---|
+| LU.b, every part of an N+ area outside a well to the nearest substrate tie | at most 20 um | 11.0 um | 9.0 um |
+| Metal1 beside a line wider than 0.3 um, run over 1 um | at least 0.22 um | 0.250 um | 0.030 um |
+| Metal2 beside a line wider than 0.39 um, run over 1 um | at least 0.24 um | 0.400 um | 0.160 um |
+| Metal3, same | at least 0.24 um | 0.300 um | 0.060 um |
+| Metal4, same | at least 0.24 um | 1.000 um | 0.760 um |
+| Metal5, same | at least 0.24 um | no neighbour within 2.24 um | |
+| Metal2 to Metal5 beside a line wider than 10 um, run over 10 um | at least 0.6 um | no neighbour within 2.6 um | |
+| TopMetal2 | | not used | |
+
+The space figures count separate shapes only; a notch within one shape is left
+to the kit's deck. The LU.b figure samples the N+ areas on a 0.1 um grid.
+
+## Curves
+
+![Vref over temperature](vref_temperature.png)
+
+Vref over -40 to 125 C at the code that the tc bench's search finds for each
+process corner at its supply (extracted core).
+
+![Start-up](vref_startup.png)
+
+Start-up at code 16 on the 10 us and 1 ms supply ramps (startup bench,
+extracted core). On the 1 ms ramp Vref has settled before vdda reaches 2.5 V
+at every corner, so the bench prints 0 us there.
+
+![Supply rejection](vref_psrr.png)
+
+Supply rejection at Vref over frequency (psrr bench, extracted core).
+
+Every plot on this page is drawn by `doc/plots.py` (`make plots`) from the
+sign-off run named under Results, and the layout picture by
+`doc/layout_png.py`.
+
+## Results
+
+@RESULTS@
