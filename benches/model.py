@@ -18,7 +18,6 @@ TEMPS_C = np.arange(-40.0, 126.0, 5.0)
 SUPPLIES = (2.5, 3.6)
 DEVICE_SUPPLIES = np.round(np.arange(2.5, 3.65, 0.1), 2)
 CORE_PROBES = blocks.CORE_PROBES + ["i(viref)"]
-OSDI = ROOT / "build" / "model" / "vref.osdi"
 
 
 def note(text):
@@ -31,21 +30,9 @@ def read_points(folder, names, probes, rows):
 
 def main():
     started = time.monotonic()
-    header = macro.required_file("SIGNOFF_HEADER")
-    cells = macro.required_file("SIGNOFF_NETLIST")
-    folder = macro.work_folder()
-    models = macro.kit_osdi()
-    vdd = macro.nominal_supply()
-    top = ROOT / "cells" / "vref_top.spice"
-    schematic = ROOT / "cells" / "vref_core.spice"
-    for path in (top, schematic):
-        if not path.is_file():
-            raise RuntimeError(f"{path} is missing")
-    if not OSDI.is_file():
-        raise RuntimeError(f"{OSDI} is missing: build it with make model")
+    header, cells, folder, top, schematic, vdd = blocks.bench_setup(ROOT)
     note(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, work folder {folder}")
 
-    spice.spiceinit(folder, [*models, OSDI])
     body = macro.netlist(header, cells, [], top)
 
     # trim search at 27 C, as in the tc bench

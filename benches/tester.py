@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT))
 from vref import blocks, macro, model_fit, spice, tester  # noqa: E402
 
 DEFAULT_CODE = 16
-OSDI = ROOT / "build" / "model" / "vref.osdi"
 SELECTS = {"vbe1": "sel_vbe1", "vref": "sel_vref"}
 
 
@@ -22,21 +21,9 @@ def note(text):
 
 def main():
     started = time.monotonic()
-    header = macro.required_file("SIGNOFF_HEADER")
-    cells = macro.required_file("SIGNOFF_NETLIST")
-    folder = macro.work_folder()
-    models = macro.kit_osdi()
-    vdd = macro.nominal_supply()
-    top = ROOT / "cells" / "vref_top.spice"
-    schematic = ROOT / "cells" / "vref_core.spice"
-    for path in (top, schematic):
-        if not path.is_file():
-            raise RuntimeError(f"{path} is missing")
-    if not OSDI.is_file():
-        raise RuntimeError(f"{OSDI} is missing: build it with make model")
+    header, cells, folder, top, schematic, vdd = blocks.bench_setup(ROOT)
     note(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, seed {os.environ.get('SIGNOFF_SEED', 'none')}, "
          f"work folder {folder}")
-    spice.spiceinit(folder, [*models, OSDI])
 
     # block run of this sample: the core at 27 C, then the buffer at vbe1 and vref
     # The buffer is measured in place in the macro, so that it keeps the

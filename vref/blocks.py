@@ -14,6 +14,29 @@ SWITCH_VOLTS = 1e-4
 UNIT_VOLTS = 0.1
 
 
+def bench_setup(root):
+    """What the model and tester benches start from, each checked.
+
+    Returns the kit header, the netlist, the work folder, vref_top, the core's
+    schematic and the corner's supply, and writes the folder's .spiceinit with
+    the kit's models and the compiled model (make model).
+    """
+    header = macro.required_file("SIGNOFF_HEADER")
+    cells = macro.required_file("SIGNOFF_NETLIST")
+    folder = macro.work_folder()
+    vdd = macro.nominal_supply()
+    top = Path(root) / "cells" / "vref_top.spice"
+    schematic = Path(root) / "cells" / "vref_core.spice"
+    osdi = Path(root) / "build" / "model" / "vref.osdi"
+    for path in (top, schematic):
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing")
+    if not osdi.is_file():
+        raise RuntimeError(f"{osdi} is missing: build it with make model")
+    spice.spiceinit(folder, [*macro.kit_osdi(), osdi])
+    return header, cells, folder, top, schematic, vdd
+
+
 def schematic_devices(schematic):
     """The rppd unit and the five trim switches as the core's schematic draws them.
 
