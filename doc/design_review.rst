@@ -222,7 +222,8 @@ schematic unless it says extracted.
        ``tests/faults/buffer_input_pair_width.patch``, the feedback-side input
        device drawn 30 um wide against 40 um: the buffer offset becomes
        -29.0 mV and the trimmed Vref misses 750 mV by 30.07 mV against 5
-       (0.57 mV without the fault; single-bench run at tt, extracted core).
+       (0.57 mV without the fault; single-bench run at tt on a patched copy,
+       extracted core). The sign-off run of commit 8815700 catches it.
    * - G3
      - The sequencing bench on every corner, ramp and sample with a 500 us hold,
        and faults that rerun 30 samples, would push CI past 30 minutes.
@@ -230,7 +231,10 @@ schematic unless it says extracted.
      - CI runs the sequencing bench on the corners and ramps with a 100 us hold;
        the 30 tt samples with a 500 us hold are ``make sequencing_mismatch``;
        the layout fault reruns LVS only.
-     - The CI time of the clean-clone run (README, Running it).
+     - The clean-clone CI runs: 15.0 minutes on 8 cores for commit ccd5778,
+       and 18.9 minutes for commit 8815700 with two single-bench runs sharing
+       the machine (README, Results). The model fault reruns tester_typical,
+       one run at tt; the controller fault reruns tac_bench, one Icarus run.
    * - G4
      - A reset test that drives rst_n low from time zero gives no edge, and
        register initialisers pass Icarus while synthesis drops them.
@@ -240,7 +244,7 @@ schematic unless it says extracted.
      - Row tac_reset: rst_n starts as X, rises at 2 ns and falls at 5 ns with
        test_clk still, and no output is X or Z during or after reset. The
        controller's planted fault (``tests/faults/tac_key_first_frame.patch``)
-       must fail tac_bench in the sign-off run.
+       fails tac_bench in the sign-off run of commit 8815700.
    * - G5
      - The macro with its controller in d_cosim at tt alone leaves slow_cold and
        fast_hot unshown.

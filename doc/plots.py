@@ -136,7 +136,7 @@ def model(run, out):
     table = run.table("model", "tt", "model_compare.txt")
     temps, core, fitted = table[:, 0], table[:, 1], table[:, 2]
     error = np.abs(fitted - core).max()
-    title = f"Verilog-A model against the extracted core at tt, largest difference {error:.2f} mV"
+    title = f"Model against the extracted core at tt, largest difference {error:.2f} mV"
     drawing, axes = figure(run, "model", title, "extracted core and Verilog-A model")
     axes.plot(temps, core, color="tab:blue", label="extracted core")
     axes.plot(temps, fitted, color="tab:orange", linestyle="--", label="Verilog-A model")

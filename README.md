@@ -15,7 +15,12 @@ string of one 14-square rppd unit, so the ratios are set by count. An error
 amplifier with PMOS source followers in front of an NMOS pair holds vb equal to
 vbe1 and drives the gates of a wide-swing cascode PMOS mirror. The core, with
 R4 and its trim, is drawn in Magic (`layout/`, picture and measured rules in
-`doc/datasheet.md`). The other blocks are schematic.
+`doc/datasheet.md`). The other blocks are schematic. A test-access controller
+in SystemVerilog (`rtl/vref_tac.sv`, taken through the kit's OpenROAD flow by
+`flow/`) lets the production tester unlock the test path with a key, pick a
+channel and override the trim, and a Verilog-A model (`model/vref.va`) gives
+Vref(T, VDD, trim) from parameters fitted to block runs of the extracted core.
+The tester's trim procedure is in `vref/tester.py`.
 
 ```
  vdda ─┬────────────┬──────────┬──────────┬──────────┬──────────────┐
@@ -46,21 +51,29 @@ R4 and its trim, is drawn in Magic (`layout/`, picture and measured rules in
 While vddd is absent the macro holds code 16 with the test path off, whatever
 its digital inputs do.
 
+The controller's ports, its frame protocol and timing are in the datasheet
+(Test access).
+
 ## Results
 
 Every figure below comes from one CI run, `make check` in `.ci/run` on a clean
-clone of commit 9636168 on 2026-12-25. It took 12.4 minutes on 8 cores
-(signoff/vref.toml 10.6 minutes, signoff/vref_core.toml under 2). The first table
-is `signoff run signoff/vref.toml` (verdict SIGNOFF OPEN: what failed is all on
-`signoff/pending`), copied from that run's `spec/table.md`. In every row the
-core (vref_core) is simulated from its extracted layout, and the start-up,
+clone of commit 8815700 on 2026-12-25. It took 18.9 minutes on 8 cores, with
+two single-bench runs (tester and model) sharing the machine for part of it
+(signoff/vref.toml: benches 15.1 minutes and faults 1.9; signoff/vref_core.toml
+under 2). The clean-clone run of the commit before it, without that load, took
+15.0 minutes. `signoff run signoff/vref.toml` ends SIGNOFF PASS, and the table
+is copied from that run's `spec/table.md`. In every row of the macro the core
+(vref_core) is simulated from its extracted layout, and the start-up,
 detector, level shifters, mux and buffer from their schematics with estimated
-wire loads. signoff words the status "on the schematic" because of those
-blocks. No figure comes from the model, which does not exist yet. Rows marked
-not measured have no bench yet: the model, the tester procedure and the
-test-access controller. The last five rows are the project's own (the settling
-after a channel select and the power-up with vddd absent), not rows of the
-specification.
+wire loads; signoff words the status "on the schematic" because of those
+blocks. The model and tester rows compare the Verilog-A model with that
+netlist and run the tester's procedure on the model. The controller rows come
+from Icarus (tac_bench, tac_reset) and from the kit's OpenROAD flow after
+detailed routing (tac_setup, tac_hold, tac_drc). The rows after the noise row
+are the project's own, not rows of the specification: the tester at typical
+(which the planted buffer fault must fail), the settling after a channel
+select, the power-up with vddd absent, iref, and the macro with its
+controller in d_cosim.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,28 +91,45 @@ specification.
 | vdda current, test buffer off | at most 30 | 18.763 | uA | tt | 18.763 | 18.763 | met on the schematic |
 | phase margin of the error-amplifier loop | at least 45 | 77.341 | deg | slow_cold | 77.341 | 80.875 | met on the schematic |
 | phase margin of the test buffer into the tester pin | at least 45 | 55.474 | deg | fast_hot | 55.474 | 66.614 | met on the schematic |
-| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
-| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 |  | mV |  |  |  | not measured |
-| self-checking bench of the test-access controller | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 | 0.0594 | mV | tt | 0.0594 | 0.0594 | met on the schematic |
+| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 | 2.061 | mV | tt sample 9 | 0.0109 | 2.061 | met on the schematic |
+| self-checking bench of the test-access controller | at most 0 | 0 |  | tt | 0 | 0 | met |
+| unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 18.334 | ns | tt | 18.334 | 18.334 | met |
+| worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1242 | ns | tt | 0.1242 | 0.1242 | met |
+| violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | temperature coefficient at typical | at most 30 | 12.259 | ppm/C | tt | 12.259 | 12.259 | met on the schematic (stretch) |
 | Vref noise at 10 kHz, from .noise | at most 300 | 670.68 | nV/rtHz | fast_hot | 506.71 | 670.68 | missed on the schematic (stretch) |
+| Vref after the tester's trim procedure in the model at typical, buffer offset included | at most 5 | 0.5725 | mV | tt | 0.5725 | 0.5725 | met on the schematic |
 | Vref dip as the vref channel is selected with the buffer on | at most 150 | 113.2 | mV | fast_hot | 106.45 | 113.2 | met on the schematic |
 | time from selecting the vref channel to Vref within 0.5 mV of final | at most 10 | 5.8177 | us | slow_cold | 3.6716 | 5.8177 | met on the schematic |
 | largest shifter output held low by the safe state, vddd absent, vdda above 2.5 V | at most 300 | 0.020093 | mV | fast_hot ramp_us=10 | 7.9644e-05 | 0.020093 | met on the schematic |
 | Vref 50 us after vdda reaches 2.5 V with vddd absent, against the code-16 level | at most 1 | 0.014789 | % | tt ramp_us=1000 | 3.0295e-07 | 0.014789 | met on the schematic |
 | largest move of Vref from the start of vddd's ramp, against the code-16 level | at most 1 | 0.0067175 | % | tt ramp_us=1000 | 0.00093883 | 0.0067175 | met on the schematic |
+| least iref from -40 to 125 C, code 16, diode load | at least 2.3 | 2.5376 | uA | slow_cold | 2.5376 | 3.0556 | met on the schematic |
+| greatest iref from -40 to 125 C, code 16, diode load | at most 3.4 | 3.1478 | uA | fast_hot | 2.6019 | 3.1478 | met on the schematic |
+| iref temperature coefficient, box method, -40 to 125 C | at most 250 | 178.9 | ppm/C | fast_hot | 150.82 | 178.9 | met on the schematic |
+| largest change of iref as the pin moves from 0 V to vdda - 1.2 V, against the diode load | at most 1 | 0.0063615 | % | fast_hot | 0.0003419 | 0.0063615 | met on the schematic |
+| atest against vbe1 after the controller selects the vbe1 channel | at most 2 | 0.0406 | mV | fast_hot | 0.0118 | 0.0406 | met on the schematic |
+| Vref at the forced code 31 less Vref at the chip's code 16 | at least 46 | 47.403 | mV | fast_hot | 47.403 | 50.385 | met on the schematic |
+| time from the update edge to atest within 0.5 mV of vbe1 | at most 10 | 4.275 | us | slow_cold | 3.875 | 4.275 | met on the schematic |
+| time from the update edge to Vref within 0.5 mV of its value at code 31 | at most 15 | 8.975 | us | slow_cold | 6.575 | 8.975 | met on the schematic |
 
-Untrimmed sigma is the row with the least margin. The sign-off's 30 samples
-give 12.50 mV on the extracted core. 120 samples with another seed give
-10.72 mV on the schematic (721.6 to 779.1 mV, `make sigma120`,
-doc/review/sigma120.txt) and 10.1 mV on the extracted core over the 118 samples
-that ran (729.4 to 781.8 mV, `make sigma120 VIEW=extracted`,
+The noise row is a stretch row and is missed at every corner: 569 nV/rtHz at
+tt against 300, with the amplifier's followers and input pair and the branch
+B mirror top as the largest terms (listed in `signoff/pending`). Untrimmed
+sigma is the row with the least margin. The sign-off's 30 samples give
+12.50 mV on the extracted core. 120 samples with another seed give 10.72 mV
+on the schematic (721.6 to 779.1 mV, `make sigma120`,
+doc/review/sigma120.txt) and 10.1 mV on the extracted core over the 118
+samples that ran (729.4 to 781.8 mV, `make sigma120 VIEW=extracted`,
 doc/review/sigma120_extracted.txt). The other two stopped ngspice near
 vdda = 0.76 V and are listed in `signoff/pending`.
+
+The three planted faults of the macro were caught in the same run: the
+start-up without its pull-down on vg fails startup, the test buffer's input
+pair drawn unequal fails tester_typical, and the controller that compares the
+key on the first frame only fails tac_bench.
 
 The drawn core alone (`signoff run signoff/vref_core.toml`, same CI run) ends
 SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, its planted layout

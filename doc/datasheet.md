@@ -2,15 +2,18 @@
 
 durable-vref is a 750 mV bandgap voltage reference with a matching bias-current
 output, for IHP SG13G2 on a 2.5 to 3.6 V analog supply. It uses the kit's 3.3 V
-devices only. A 5-bit trim on R4 sets the level in steps of 3.21 to 3.30 mV (trim bench), and a
+devices only. A 5-bit trim on R4 sets the level in steps of about 3.3 mV, and a
 test path lets the production tester read Vref, VBE1 and the PTAT node through
-a unity-gain buffer on the atest pin.
+a unity-gain buffer on the atest pin. A small test-access controller
+(vref_tac, standard cells on the 1.2 V supply) lets the tester unlock the test
+path with a key and override the trim pins.
 
 Every figure on this page comes from the sign-off run named under Results,
 unless it names another run. In that run the core (vref_core: the bandgap, the
 mirror, the amplifier, R4 and its trim) is simulated from its extracted layout,
-and the start-up, detector, level shifters, mux and buffer from their
-schematics with estimated wire loads.
+the start-up, detector, level shifters, mux and buffer from their schematics
+with estimated wire loads, and the controller in Icarus. Figures of the model
+say so.
 
 ## How it works
 
@@ -18,41 +21,129 @@ Two npn13G2 stacks set the temperature behaviour. Q1 is two unit devices carryin
 twice the branch current, Q2 is twenty units carrying the branch current, so the
 current density ratio is 20 and dVBE = VT ln 20, 77.5 mV at 27 C by the formula
 (79.1 mV across R2 at tt in the power bench, with the devices' own ideality and
-base currents). The error
-amplifier forces vb to equal vbe1. The current through R2 is then dVBE/R2 (PTAT)
-and the current through R3 is VBE1/R3 (CTAT). Their sum flows in every mirror
-branch, and the output branch drops it across R4:
+base currents). The error amplifier forces vb to equal vbe1. The current through
+R2 is then dVBE/R2 (PTAT) and the current through R3 is VBE1/R3 (CTAT). Their
+sum flows in every mirror branch, and the output branch drops it across R4:
 
     Vref = R4 (VBE1/R3 + VT ln 20 / R2)
 
 R1 = R3/2 across Q1 makes branch A carry the same split as branch B. All
 resistors are strings of one 14-square rppd unit (about 3.5 kOhm at the kit's
-nominal sheet resistance): R2 = 22,
-R3 = 104, R1 = 52 units, and R4 = 69 2/3 units plus the trim segments. Since only
-ratios of the same unit appear in Vref, the resistor's own temperature
-coefficient and its contact heads cancel.
+nominal sheet resistance): R2 = 22, R3 = 104, R1 = 52 units, and R4 = 69 2/3
+units plus the trim segments. Since only ratios of the same unit appear in
+Vref, the resistor's own temperature coefficient and its contact heads cancel.
+They do not cancel in iref, which is the same branch current, so iref falls
+with temperature as the rppd resistance rises.
 
-The amplifier lifts vbe1 and vb by a PMOS gate-source voltage with source followers so
-that its NMOS input pair stays saturated at -40 C and 2.5 V. Its output drives
-the gates of a wide-swing cascode PMOS mirror, and a 2 pF MIM capacitor from vg
-to vdda sets the dominant pole and makes vg follow the supply.
+The amplifier lifts vbe1 and vb by a PMOS gate-source voltage with source
+followers so that its NMOS input pair stays saturated at -40 C and 2.5 V. Its
+output drives the gates of a wide-swing cascode PMOS mirror, and a 2 pF MIM
+capacitor from vg to vdda sets the dominant pole and makes vg follow the supply.
 
 The start-up circuit pulls vg and vcas down until Q2 conducts. It compares vb
 with ptat through a PMOS pair with a 2:1 width ratio and lets go once the drop
-across R2 passes 32 to 47 mV, 64 to 83% of the operating current over the
-three corners (`make deadband`, doc/review/deadband.txt, schematic). This lies 25 to 41% of
-the operating current above the dead band in which the core can balance at low
-current with both diodes off (see the design review). After release it draws
-0.21 uA at tt (`make branches`, doc/review/branches.txt, schematic).
+across R2 passes 32 to 47 mV, 64 to 83% of the operating current over the three
+corners (`make deadband`, doc/review/deadband.txt, schematic). This lies 25 to
+41% of the operating current above the dead band in which the core can balance
+at low current with both diodes off (see the design review). After release it
+draws 0.21 uA at tt (`make branches`, doc/review/branches.txt, schematic).
 
-The supply current at tt is 18.8 uA with the test buffer off (idd bench). On the
-schematic (`make branches`, doc/review/branches.txt) it splits into 5.65 uA
-in branch A, 2.83 uA in each of branch B, the Vref branch and the iref branch,
-1.44 uA in the amplifier's followers, 1.52 uA in its tail, 0.74 uA each in the
-tail reference and the vcas bias, 0.21 uA in the start-up and 0.03 uA in the
-rest.
+The supply current at tt is 18.8 uA with the test buffer off (idd bench). On
+the schematic (`make branches`, doc/review/branches.txt) it splits into
+5.65 uA in branch A, 2.83 uA in each of branch B, the Vref branch and the iref
+branch, 1.44 uA in the amplifier's followers, 1.52 uA in its tail, 0.74 uA
+each in the tail reference and the vcas bias, 0.21 uA in the start-up and
+0.03 uA in the rest.
 
-## Trim and test access
+## Ports
+
+The analog macro, vref_top:
+
+| Port | Dir | Domain | Meaning |
+|---|---|---|---|
+| vdda, vss | supply | 2.5 to 3.6 V | analog supply and ground (substrate) |
+| vddd | supply | 1.08 to 1.32 V | level-shifter inputs |
+| vref | out | vdda | 750 mV into 5 pF and a reference buffer's gate |
+| iref | out | vdda | about 2.8 uA sourced (VBE1/R3 + dVBE/R2), compliance from 0 V to vdda less 1.2 V |
+| atest | out | vdda | test buffer output to the tester pin, floating while the buffer is off |
+| trim4 to trim0 | in | vddd | trim code, 16 is the untrimmed default |
+| sel_vref, sel_vbe1, sel_ptat | in | vddd | test mux channel, at most one high |
+| buf_en | in | vddd | test buffer enable |
+
+While vddd is absent the macro holds code 16 with the test path off, whatever
+its digital inputs do.
+
+The controller, vref_tac (rtl/vref_tac.sv), sits in the chip's digital logic
+on vddd and drives the macro's digital inputs:
+
+| Port | Dir | Meaning |
+|---|---|---|
+| rst_n | in | asynchronous reset, active low: locked, pass-through, test path off |
+| test_clk | in | tester clock, up to 20 MHz |
+| test_data, test_frame | in | serial data and frame, sampled on the rising edge of test_clk |
+| trim_pin[4:0] | in | the chip's static trim code (fuses or registers), passed through to trim while not overridden |
+| trim[4:0] | out | to trim4 to trim0 of the macro |
+| sel_vref, sel_vbe1, sel_ptat, buf_en | out | to the macro's inputs of the same names |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| vdda | 2.5 to 3.6 V |
+| vddd | 1.08 to 1.32 V |
+| Temperature | -40 to 125 C |
+| Vref load | 5 pF and a MOS gate |
+| iref load | any load that keeps the pin between 0 V and vdda less 1.2 V (benches use a diode-connected HV NMOS) |
+| atest load | 50 pF in parallel with 1 MOhm |
+
+The npn13G2 card states a VBE range down to 0.65 V. In the tc sweeps of the
+sign-off run Q2 falls below it above -15 to -10 C and Q1 above 40 to 45 C, and
+Q2's VBE reaches 0.42 to 0.43 V at 125 C, so the card there is an
+extrapolation. At vdda = 3.6 V the gates of the level-shifter outputs and the
+trim switches see more than the kit's 3.3 V rating of the HV devices.
+
+## Electrical characteristics
+
+Over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss with the
+worst-case passives and npn, 2.5 V, -40 C) and fast_hot (ff with the best-case
+passives and npn, 3.6 V, 125 C), with vddd at 1.2, 1.08 and 1.32 V. "Typ" is
+tt. Min and max are the least and greatest over the three corners, and the
+corner that gives each is named. The source column says whether the figure
+comes from the extracted core (with the other blocks as schematic), from the
+model, or from the controller's logic runs.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
+|---|---|---|---|---|---|---|
+| Vref, untrimmed | code 16, 27 C | | 750.57 | | mV | power, tt only, extracted core |
+| Vref, trimmed | 27 C, code from the trim search | 750.57 (tt) | 750.57 | 751.37 (fast_hot) | mV | tc, extracted core |
+| Untrimmed Vref sigma | code 16, 30 fixed-seed mismatch samples | | 12.50 | | mV | mismatch, tt only, extracted core |
+| Temperature coefficient, box method | -40 to 125 C, trimmed | 12.26 (tt) | 12.26 | 21.77 (fast_hot) | ppm/C | tc, extracted core |
+| Line regulation | vdda 2.5 to 3.6 V, at -40 C and 125 C | 0.071 (slow_cold, 125 C) | 0.413 (-40 C) | 0.452 (slow_cold, -40 C) | mV | line, extracted core |
+| Supply rejection | 10 kHz | 50.0 (slow_cold) | 50.5 | 50.5 (tt) | dB | psrr, extracted core |
+| Start-up, Vref within 1% | from vdda at 2.5 V, 10 us ramp | 11.0 (tt) | 11.0 | 14.1 (fast_hot) | us | startup, extracted core |
+| Start-up, Vref within 1% | 1 ms ramp | 0 | 0 | 0 | us | startup, extracted core |
+| Noise at Vref | 10 kHz | 507 (slow_cold) | 569 | 671 (fast_hot) | nV/rtHz | noise (.noise), extracted core |
+| Supply current | test buffer off, 3.3 V, 27 C | | 18.76 | | uA | idd, tt only, extracted core |
+| Error-amplifier loop phase margin | | 77.3 (slow_cold) | 78.9 | 80.9 (fast_hot) | deg | loop, extracted core |
+| iref | 27 C, code 16, diode load | 2.59 (slow_cold) | 2.83 | 3.12 (fast_hot) | uA | iref, extracted core |
+| iref over temperature | -40 to 125 C | 2.54 (slow_cold) | 2.77 to 2.85 | 3.15 (fast_hot) | uA | iref, extracted core |
+| iref temperature coefficient, box method | -40 to 125 C | 151 (slow_cold) | 169 | 179 (fast_hot) | ppm/C | iref, extracted core |
+| iref change over its pin | 0 V to vdda less 1.2 V, against the diode load | 0.0003 (slow_cold) | 0.0027 | 0.0064 (fast_hot) | % | iref, extracted core |
+| Trim range down | code 16 to code 0 | 51.8 (fast_hot) | 52.4 | 52.7 (slow_cold) | mV | trim, extracted core |
+| Trim range up | code 16 to code 31 | 48.6 (fast_hot) | 49.2 | 49.4 (slow_cold) | mV | trim, extracted core |
+| Largest trim step | adjacent codes | 3.24 (fast_hot) | 3.28 | 3.30 (slow_cold) | mV | trim, extracted core |
+| Test-path error | atest against the selected node, worst channel | 0.013 (slow_cold) | 0.022 | 0.047 (fast_hot) | mV | testpath, extracted core |
+| Test buffer phase margin | 50 pF and 1 MOhm | 55.5 (fast_hot) | 61.9 | 66.6 (slow_cold) | deg | buffer, extracted core |
+| Vref dip on selecting vref | buffer on | 106.5 (slow_cold) | 106.8 | 113.2 (fast_hot) | mV | select, extracted core |
+| Vref back within 0.5 mV | after selecting vref | 3.67 (fast_hot) | 4.59 | 5.82 (slow_cold) | us | select, extracted core |
+| atest within 0.5 mV of vbe1 | from the update edge that selects vbe1 | 3.9 (fast_hot) | 4.1 | 4.3 (slow_cold) | us | cosim, extracted core with the controller |
+| Vref within 0.5 mV at code 31 | from the update edge that forces it | 6.6 (fast_hot) | 7.9 | 9.0 (slow_cold) | us | cosim, extracted core with the controller |
+| Model against the core | Vref, -40 to 125 C | | 0.059 | | mV | model, tt only, model against extracted core |
+| Trimmed Vref from 750 mV, after the tester's procedure | 30 mismatch samples | 0.011 | 0.57 (no mismatch) | 2.06 | mV | tester, tt, model of each sample |
+| Controller setup slack | slow and fast Liberty, 5% derate | | 18.33 | | ns | tac_flow, routed |
+| Controller hold slack | slow and fast Liberty, 5% derate | | 0.124 | | ns | tac_flow, routed |
+
+## Trim
 
 | Code | Effect |
 |---|---|
@@ -60,89 +151,186 @@ rest.
 | 0 | 51.8 to 52.7 mV below code 16 over the three corners (trim bench) |
 | 31 | 48.6 to 49.4 mV above code 16 over the three corners (trim bench) |
 
-The steps from code 7 to 8 and from 15 to 16 are 3.21 to 3.29 mV, and no step
-exceeds 3.30 mV (trim bench, three corners).
-
+No step between adjacent codes exceeds 3.30 mV (trim bench, three corners).
 Each trim bit inserts a segment of R4 when high. A segment is three parallel
-strings of 2^k units, so the LSB is a third of a unit (0.44% of the 75 units of R4 at code 16), built
-with the same width and head share as the rest of R4. Each segment is shorted by
-an HV NMOS switch at the ground end whose on-resistance is at most a fortieth of
-the segment at slow_cold.
+strings of 2^k units, so the LSB is a third of a unit (0.44% of the 75 units
+of R4 at code 16), built with the same width and head share as the rest of R4.
+Each segment is shorted by an HV NMOS switch at the ground end whose
+on-resistance is at most a fortieth of the segment at slow_cold.
 
-While vddd is absent, a detector on vdda forces code 16, every select low and
-the test buffer off, whatever the digital inputs do. vddd can therefore come up
-long after vdda: with vddd held at 0 V for 100 us after vdda reaches 2.5 V, Vref
-is within 0.02% of its code-16 level 50 us after vdda reaches 2.5 V, the
-forced shifter outputs stay below 0.1 mV, and Vref moves by less than 0.01% as
-vddd ramps (sequencing bench, every corner on both supply ramps). The test
-buffer draws no current when disabled, and its output floats.
+![Vref against trim code](vref_trim.png)
+
+Trim changes R4 only, so it moves Vref but not iref, and it corrects the level
+of Vref but not a temperature coefficient that mismatch leaves behind.
+
+## Test access
+
+### Protocol
+
+After rst_n the controller is locked. It passes trim_pin straight to trim with
+no clock edge, and it holds every select and buf_en low. The tester talks to it
+in frames. A frame is the run of bits that test_clk samples while test_frame is
+high, most significant bit first, and the frame is acted on at the first rising
+edge that samples test_frame low again. The tester therefore gives at least one
+clock with test_frame low after each frame.
+
+While locked, the controller compares every 16-bit frame with the key, A5C3
+(hexadecimal), and a match unlocks it. Any other frame, including a glitch of a
+few bits or a wrong key, is ignored, and the next frame is compared again, so a
+stray frame never locks the tester out. Once unlocked, each 8-bit frame is a
+control word:
+
+| Bits | Field | Meaning |
+|---|---|---|
+| 7:6 | chan | 0 test path off, 1 vref, 2 vbe1, 3 ptat; buf_en is high for 1 to 3 |
+| 5 | override | 1: trim takes the word's code; 0: trim follows trim_pin |
+| 4:0 | trim | the code used while override is 1 |
+
+The word goes to a shadow register as it is shifted in, and the outputs take it
+only at the end of the frame, all on the same edge. A frame of any other length
+changes no output (the bit counter stops at 17, so a long frame is never taken
+for a short one). Only rst_n locks the controller again. For example, the word
+BF (hexadecimal) selects vbe1 with the buffer on and forces code 31, and the
+word 00 switches the test path off and returns the trim to trim_pin.
+
+### Timing
+
+| Parameter | Value |
+|---|---|
+| test_clk period | at least 50 ns |
+| test_data and test_frame setup before the rising edge of test_clk | 20 ns |
+| test_data and test_frame hold after the rising edge | 2 ns |
+| rst_n release | with test_clk still, at least 20 ns before the first rising edge |
+| outputs after the update edge | within 20 ns, then through the level shifters |
+| wait after a select, before atest is read | 10 us |
+| wait after a change of the trim code, before atest is read | 15 us |
+
+The setup, hold and output figures are the budgets that the controller's flow
+is timed against, with 5% derate at the slow and fast Liberty corners
+(tac_flow bench: worst setup slack 18.33 ns, worst hold slack 0.124 ns,
+no violations after detailed routing, about 2765 um2 of standard cells).
 
 Selecting the vref channel disturbs Vref. The mux's idle clamp holds the buffer
 input at ground, and when sel_vref rises that node's gate charge is shared with
-the 5 pF on vref. With the buffer on, Vref dips by up to 150 mV and is back
-within 0.5 mV of its final value within 10 us (select bench: 106.8 mV and
-4.6 us at tt, 113.2 mV at fast_hot and 5.8 us at slow_cold). The tester must therefore wait at least 10 us after selecting the
-vref channel before it reads atest. The disturbance that selecting vbe1 or
-ptat causes is not measured yet.
+the 5 pF on vref. With the buffer on, Vref dips by at most 113.2 mV and is back
+within 0.5 mV of its final value within 5.8 us (select bench, three
+corners). The tester must therefore wait at least 10 us after selecting the
+vref channel before it reads atest. After the update edge that selects vbe1
+and forces code 31, atest is within 0.5 mV of vbe1 after at most 4.3 us, and
+Vref within 0.5 mV of its new level after at most 9.0 us (cosim bench, three
+corners, rows cosim_select_settle and cosim_trim_settle at 10 and 15 us). The
+tester therefore waits 15 us after a change of code. The settling after
+selecting ptat is not measured.
 
-## Results
+### The macro with its controller
 
-Every figure below comes from one CI run, `make check` in `.ci/run` on a clean
-clone of commit 9636168 on 2026-12-25. The first table is
-`signoff run signoff/vref.toml` (verdict SIGNOFF OPEN: what failed is all on
-`signoff/pending`), copied from that run's `spec/table.md`. In every row the
-core is simulated from its extracted layout and the other blocks from their
-schematics, which is why signoff words the status "on the schematic". No figure
-comes from the model, which does not exist yet. Rows marked not measured have
-no bench yet: the model, the tester procedure and the test-access controller.
-The last five rows are the project's own, not rows of the specification.
+The cosim bench (benches/cosim.sp) runs vref_tac in Icarus inside the
+transistor-level macro through ngspice's d_cosim at each corner. rst_n falls
+0.5 us after power-up and rises at 20 us with test_clk still, so the chip's
+code 16 comes through pass-through. From 25 us the tester's lines, driven
+through 1 kOhm with 1 ns edges at vddd, send the key and then the word BF.
+atest then reads vbe1 within 0.041 mV, and Vref rises by
+47.4 to 50.4 mV to code 31 (rows cosim_atest and cosim_trim, three corners).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 750.57 | mV | tt | 750.57 | 750.57 | met on the schematic |
-| Vref at 27 C with the trim code that the search finds | at least 748, at most 752 | 751.37 | mV | fast_hot | 750.57 | 751.37 | met on the schematic |
-| Vref at the untrimmed code 16 less Vref at code 0 | at least 46 | 51.802 | mV | fast_hot | 51.802 | 52.684 | met on the schematic |
-| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 48.58 | mV | fast_hot | 48.58 | 49.394 | met on the schematic |
-| largest step between adjacent trim codes | at most 3.5 | 3.2953 | mV | slow_cold | 3.2404 | 3.2953 | met on the schematic |
-| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.765 | ppm/C | fast_hot | 12.259 | 21.765 | met on the schematic |
-| untrimmed Vref sigma under mismatch | at most 15 | 12.501 | mV | tt, sigma of 30 samples | 12.501 | 12.501 | met on the schematic |
-| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.4522 | mV | slow_cold temp=-40 | 0.070903 | 0.4522 | met on the schematic |
-| supply rejection at 10 kHz | at least 40 | 50.004 | dB | slow_cold | 50.004 | 50.501 | met on the schematic |
-| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 14.054 | us | fast_hot ramp_us=10 | 0 | 14.054 | met on the schematic |
-| buffer output against the selected node, worst channel | at most 2 | 0.046972 | mV | fast_hot | 0.012523 | 0.046972 | met on the schematic |
-| vdda current, test buffer off | at most 30 | 18.763 | uA | tt | 18.763 | 18.763 | met on the schematic |
-| phase margin of the error-amplifier loop | at least 45 | 77.341 | deg | slow_cold | 77.341 | 80.875 | met on the schematic |
-| phase margin of the test buffer into the tester pin | at least 45 | 55.474 | deg | fast_hot | 55.474 | 66.614 | met on the schematic |
-| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 |  | mV |  |  |  | not measured |
-| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 |  | mV |  |  |  | not measured |
-| self-checking bench of the test-access controller | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast Liberty, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| temperature coefficient at typical | at most 30 | 12.259 | ppm/C | tt | 12.259 | 12.259 | met on the schematic (stretch) |
-| Vref noise at 10 kHz, from .noise | at most 300 | 670.68 | nV/rtHz | fast_hot | 506.71 | 670.68 | missed on the schematic (stretch) |
-| Vref dip as the vref channel is selected with the buffer on | at most 150 | 113.2 | mV | fast_hot | 106.45 | 113.2 | met on the schematic |
-| time from selecting the vref channel to Vref within 0.5 mV of final | at most 10 | 5.8177 | us | slow_cold | 3.6716 | 5.8177 | met on the schematic |
-| largest shifter output held low by the safe state, vddd absent, vdda above 2.5 V | at most 300 | 0.020093 | mV | fast_hot ramp_us=10 | 7.9644e-05 | 0.020093 | met on the schematic |
-| Vref 50 us after vdda reaches 2.5 V with vddd absent, against the code-16 level | at most 1 | 0.014789 | % | tt ramp_us=1000 | 3.0295e-07 | 0.014789 | met on the schematic |
-| largest move of Vref from the start of vddd's ramp, against the code-16 level | at most 1 | 0.0067175 | % | tt ramp_us=1000 | 0.00093883 | 0.0067175 | met on the schematic |
+### Power sequencing
 
-Untrimmed sigma is the row with the least margin. The sign-off's 30 samples give
-12.50 mV on the extracted core. 120 samples with another seed give 10.72 mV on
-the schematic (721.6 to 779.1 mV, `make sigma120`, doc/review/sigma120.txt) and
-10.1 mV on the extracted core over the 118 samples
-that ran (729.4 to 781.8 mV, `make sigma120 VIEW=extracted`,
-doc/review/sigma120_extracted.txt). The other two stopped ngspice near
-vdda = 0.76 V and are listed in `signoff/pending`.
+While vddd is absent, a detector on vdda forces code 16, every select low and
+the test buffer off. vddd can therefore come up long after vdda: with vddd held
+at 0 V for 100 us after vdda reaches 2.5 V, Vref is within 0.015% of its
+code-16 level 50 us after vdda reaches 2.5 V, the forced shifter outputs stay
+below 0.03 mV, and Vref moves by less than 0.01% as vddd ramps
+(sequencing bench, every corner on both supply ramps). The test buffer draws
+no current when disabled, and its output floats.
 
-The drawn core alone (`signoff run signoff/vref_core.toml`, same CI run) ends
-SIGNOFF PASS, with no DRC error, an LVS match and its temperature row met on
-the extracted core:
+## Tester's procedure
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| temperature coefficient of the extracted core, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.765 | ppm/C | fast_hot | 12.259 | 21.765 | met |
+The production tester trims each die at 27 C, with the die's trim_pin at
+code 16. The frames and waits below are the tester program's, and the decisions
+(the VBE1 window and the code search) are in vref/tester.py, which takes each
+reading from a function that selects a channel and a code and returns atest:
+
+1. Reset the controller, send the key, and select vbe1 with the buffer on.
+   Wait 10 us and read atest.
+2. Reject the die if VBE1 reads outside 620 to 720 mV. VBE1 reads 661.4 to
+   674.7 mV over the 30 mismatch samples of the tester bench, so a reading
+   outside the window means a dead or parked core or a broken test path. VBE1
+   is not used as a die temperature, because its spread over process is worth
+   several kelvin.
+3. Select vref, and search the code with vref/trim.py: a successive
+   approximation from the top bit for the highest code at or below 750 mV, then
+   the better of that code and its neighbours (a tie goes to the lower code).
+   Each trial code is sent as a control word with override set, and atest is
+   read 15 us after it. A die whose reading cannot reach 750 mV within the trim
+   range is rejected.
+4. Store the chosen code where the chip's trim_pin reads it (fuses, for
+   example), and reset the controller.
+
+The reading carries the test buffer's offset, so the trimmed Vref carries it
+too. The tester bench runs the procedure against the model of each of 30
+fixed-seed mismatch samples at tt. Each sample's model takes VBE1, dVBE and the
+amplifier offset from a run of that sample's macro (extracted core) at 27 C,
+and the buffer's offset at the vbe1 and vref levels from the same run. The
+trimmed Vref of the model lies within 2.06 mV of 750 mV in every sample
+(row tester, at most 5 mV), with codes from 6 to 22; at tt
+without mismatch it lies 0.57 mV away (row tester_typical).
+
+The model leaves out the mismatch of the mirror and of the resistor strings,
+which no node voltage of the macro separates from the rest. A sample's model
+therefore lies a few millivolts from that sample's circuit before trim (up to
+6.7 mV over the 30 samples). This changes the code
+that the tester picks but hardly its final error, which the trim step and the
+buffer offset set.
+
+## Model
+
+model/vref.va is a Verilog-A model of the macro, compiled with OpenVAF by
+`make model`. Its ports are those of vref_top, so it can stand in for the
+macro in a chip-level simulation. Trim and the selects are pins that count as
+high above half of vddd, and with vddd below 0.6 V the model holds code 16
+with the test path off, as the macro does. It computes, with T in kelvin,
+T0 = 300.15 K, dT = T - T0 and dV = vdda - 3.3 V:
+
+    VBE1  = vg0 - (vg0 - vbe0) T/T0 - eta VT ln(T/T0)
+    dVBE  = VT (ln neff0 + neff_tc (T/T0 - 1))
+    vos   = vos0 + vos_tc dT + vos_vdd dV
+    Ru    = ru0 (1 + ru_tc1 dT + ru_tc2 dT^2)
+    R4    = Ru (209 + code)/3 + sum over bits k that are low of ron_k s(T, vdda)
+    I     = (VBE1 + vos)/(104 Ru) + (dVBE + vos)/(22 Ru)
+    Vref  = R4 I,  iref = I
+    atest = node + buf_offset + buf_slope (node - 0.75 V)
+
+where s(T, vdda) scales the trim switches' on-resistance with temperature and
+supply by two quadratics. Every parameter comes from a block run at the same
+corner, never from a fit of Vref itself. The model bench runs the macro with
+the extracted core over -40 to 125 C and over the supply at the code that the
+trim search finds, and fits VBE1 (vg0, vbe0, eta), dVBE (neff0, neff_tc) and
+the amplifier offset vb - vbe1 (vos0, vos_tc, vos_vdd) to its node voltages;
+it fits Ru and the switch resistances to a run of one rppd unit and the five
+trim switches, drawn as in the core; and it reads the buffer offset at the
+vbe1 and vref levels. At tt it gives:
+
+| Parameter | Value | Block run |
+|---|---|---|
+| vg0, vbe0, eta | 0.98186 V, 0.66580 V, 3.0756 | VBE1 over temperature (fit residual 0.069 mV) |
+| neff0, neff_tc | 21.469, 0.1549 | vbe1 less ptat over temperature (fit residual 0.032 mV) |
+| vos0, vos_tc, vos_vdd | -0.191 mV, -0.286 uV/K, 89.5 uV/V | vb less vbe1 over temperature and supply |
+| ru0, ru_tc1, ru_tc2 | 3538.4 Ohm, 147.8 ppm/K, 0.392 ppm/K^2 | one rppd unit over temperature |
+| ron0 to ron4 | 19.4, 38.8, 77.6, 155.2, 314.3 Ohm | the five trim switches, on, at 3.3 V and 27 C |
+| ron_tc1, ron_tc2 | 3.50e-3 /K, 3.79e-6 /K^2 | the switches over temperature |
+| ron_vdd1, ron_vdd2 | -0.148 /V, 0.125 /V^2 | the switches over supply |
+| buf_offset, buf_slope | 0.018 mV, -17.4 uV/V | atest with vbe1 and with vref selected |
+
+vg0 and eta are effective values. They absorb the temperature dependence of
+Q1's own bias current, which falls with temperature as iref does, so vg0 is not
+the band gap of silicon. Over -40 to 125 C at tt the model follows the
+extracted core's Vref within 0.059 mV (row model, at most 2 mV).
+
+![Model against the extracted core](vref_model.png)
+
+The model holds the operating point only. It has no start-up, settling, select
+kick or noise, no mismatch of its own (a sample's parameters are put on its
+model card), and it is fitted at one corner at a time. Outside -40 to 125 C
+and 2.5 to 3.6 V it extrapolates.
 
 ## Layout
 
@@ -197,29 +385,40 @@ sign-off run remains the gate.
 The space figures count separate shapes only; a notch within one shape is left
 to the kit's deck. The LU.b figure samples the N+ areas on a 0.1 um grid.
 
-## Operating conditions and limits
-
-| Parameter | Value |
-|---|---|
-| vdda | 2.5 to 3.6 V |
-| vddd | 1.08 to 1.32 V |
-| Temperature | -40 to 125 C |
-| Vref load | 5 pF and a MOS gate |
-| iref load | diode-connected HV NMOS (the compliance range is not measured yet) |
-| atest load | 50 pF in parallel with 1 MOhm |
-
-The npn13G2 card states a VBE range down to 0.65 V. In the tc sweeps of the
-CI run named under Results (extracted core) Q2 falls below it above -15 to -10 C and Q1 above 40 to 45 C, and
-Q2's VBE reaches 0.42 to 0.43 V at 125 C, so the model there is an extrapolation. At
-vdda = 3.6 V the gates of the level-shifter outputs and the trim switches see
-more than the kit's 3.3 V rating of the HV devices.
-
-## Plots
+## Curves
 
 ![Vref over temperature](vref_temperature.png)
 
 Vref over -40 to 125 C at the code that the tc bench's search finds for each
-process corner at its supply (extracted core, the CI run named under Results).
-The file is generated by `doc/plots.py` from that run's tc sweeps. On the 1 ms
-supply ramp Vref has settled before vdda reaches 2.5 V at every corner, so the
-start-up bench prints 0 us there.
+process corner at its supply (extracted core).
+
+![Start-up](vref_startup.png)
+
+Start-up at code 16 on the 10 us and 1 ms supply ramps (startup bench,
+extracted core). On the 1 ms ramp Vref has settled before vdda reaches 2.5 V
+at every corner, so the bench prints 0 us there.
+
+![Supply rejection](vref_psrr.png)
+
+Supply rejection at Vref over frequency (psrr bench, extracted core).
+
+Every plot on this page is drawn by `doc/plots.py` (`make plots`) from the
+sign-off run named under Results, and the layout picture by
+`doc/layout_png.py`.
+
+## Results
+
+The figures on this page come from one CI run, `make check` in `.ci/run` on a
+clean clone of commit 8815700 on 2026-12-25. `signoff run signoff/vref.toml`
+ended SIGNOFF PASS there, with every row of the specification met except the
+noise stretch row (569 nV/rtHz at tt against 300), and its three planted faults
+caught. `signoff run signoff/vref_core.toml` ended SIGNOFF PASS, with no DRC
+error, an LVS match and the temperature row met on the extracted core. The
+README holds that run's whole table of rows.
+
+Untrimmed sigma is the row with the least margin. The sign-off's 30 samples give
+12.50 mV on the extracted core. 120 samples with another seed give 10.72 mV on
+the schematic (721.6 to 779.1 mV, `make sigma120`, doc/review/sigma120.txt) and
+10.1 mV on the extracted core over the 118 samples that ran (729.4 to 781.8 mV,
+`make sigma120 VIEW=extracted`, doc/review/sigma120_extracted.txt). The other
+two stopped ngspice near vdda = 0.76 V and are listed in `signoff/pending`.
