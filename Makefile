@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: power check test layout pex rtl model plots signoff review deadband headroom r3sweep branches units clean \
-	startup_mismatch sigma120 sequencing_mismatch trim_extremes crossings
+	startup_mismatch sigma120 sequencing_mismatch trim_extremes crossings noise_breakdown sigma_groups tcstep
 
 # typical power-up: Vref, iref and supply current
 power:
@@ -115,20 +115,24 @@ SAMPLE_SUMMARY = awk -v total="$$total" 'function finish() { if (settle != "" &&
 MISSING = for log in $$logs; do grep -q "^$$figure =" $$log || \
 	  echo "  no figure from $$(basename $$(dirname $$log)): $$(grep -m1 -iE 'timestep too small|no figure|error' $$log | cut -c1-160)"; done
 
+# 360 runs: three seeds of 30 samples at slow_cold and fast_hot on both ramps
+SEEDS ?= 11 12 13
+
 startup_mismatch:
 	@mkdir -p doc/review
-	{ echo "$$(date -u +%F): make startup_mismatch (signoff sim signoff/vref.toml startup --schematic --corner CORNER --samples 30 --seed $(SEED) --at ramp_us=RAMP), schematic"; \
-	  status=0; \
-	  for corner in slow_cold fast_hot; do for ramp in 10 1000; do \
-	    out=$(RUNS)/startup_mismatch/$${corner}_$$ramp; mkdir -p $$out; \
-	    $(SIGNOFF) sim signoff/vref.toml startup --schematic --corner $$corner --samples 30 --seed $(SEED) --at ramp_us=$$ramp \
+	{ echo "$$(date -u +%F): make startup_mismatch SEEDS='$(SEEDS)' (signoff sim signoff/vref.toml startup --corner CORNER --samples 30 --seed SEED --at ramp_us=RAMP), extracted core"; \
+	  status=0; start=$$(date +%s); \
+	  for corner in slow_cold fast_hot; do for ramp in 10 1000; do for seed in $(SEEDS); do \
+	    out=$(RUNS)/startup_mismatch/$${seed}_$${corner}_$$ramp; mkdir -p $$out; \
+	    $(SIGNOFF) sim signoff/vref.toml startup --corner $$corner --samples 30 --seed $$seed --at ramp_us=$$ramp \
 	      --out $$out -j $(JOBS) > $$out.log 2>&1 || status=1; \
-	    printf '%s ramp_us=%s: ' $$corner $$ramp; \
+	    printf 'seed %s %s ramp_us=%s: ' $$seed $$corner $$ramp; \
 	    total=$$(ls -d $$out/spec/startup/*sample_* 2>/dev/null | wc -l); logs=$$(ls $$out/spec/startup/*sample_*/run.log); \
 	    $(SAMPLE_SUMMARY) $$logs || status=1; \
 	    figure=settle_us; $(MISSING); \
 	    grep -E '^startup .*mismatch' $$out.log || { echo "  no mismatch figures, see $$out.log"; status=1; }; \
-	  done; done; \
+	  done; done; done; \
+	  echo "$$(( ($$(date +%s) - start + 30) / 60 )) minutes with JOBS=$(JOBS)"; \
 	  [ $$status = 0 ] || echo "FAILED: a run stopped or a sample gave no figure"; \
 	  exit $$status; \
 	} | tee doc/review/startup_mismatch.txt
@@ -203,7 +207,7 @@ CROSSING_BENCHES := power tc trim line psrr startup testpath loop buffer
 
 crossings:
 	@mkdir -p doc/review $(RUNS)/crossings
-	{ echo "$$(date -u +%F): make crossings (signoff sim benches/review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS); lshift_unit --corner ss_cold_high), schematic"; \
+	{ echo "$$(date -u +%F): make crossings (signoff sim benches/review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS); lshift_unit --corner ss_cold_high), extracted core"; \
 	  echo "function_tt and tc_typical are rows of the typical corner only; their lines below are for information."; \
 	  status=0; out=$(RUNS)/crossings; \
 	  $(SIGNOFF) sim benches/review/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out $$out/blocks -j $(JOBS) > $$out/blocks.log 2>&1; \
@@ -215,6 +219,50 @@ crossings:
 	  [ $$status = 0 ] || echo "FAILED: a run stopped, a figure is missing or a row was missed"; \
 	  exit $$status; \
 	} | tee doc/review/crossings.txt
+
+# noise at 10 kHz by device, string, term and block; sigma by device group
+ANALYSIS ?= build/analysis_work
+
+noise_breakdown:
+	@mkdir -p doc/review
+	{ echo "$$(date -u +%F): make noise_breakdown (signoff sim signoff/vref.toml noise --corner CORNER -j 1; $(PYTHON) benches/review/noise_breakdown.py), extracted core"; \
+	  status=0; \
+	  for corner in $(CORNERS); do \
+	    $(SIGNOFF) sim signoff/vref.toml noise --corner $$corner --out $(ANALYSIS)/noise_$$corner -j 1 > $(ANALYSIS)/noise_$$corner.log 2>&1; \
+	    grep -E '^noise ' $(ANALYSIS)/noise_$$corner.log || status=1; \
+	  done; \
+	  $(PYTHON) benches/review/noise_breakdown.py $(foreach corner,$(CORNERS),$(ANALYSIS)/noise_$(corner)/spec/noise/$(corner)) || status=1; \
+	  [ $$status = 0 ] || echo "FAILED: a noise run gave no figure or its dump did not add up"; \
+	  exit $$status; \
+	} | tee doc/review/noise_breakdown.txt
+
+# SIGMA_ARGS=--read-only summarises the runs already made
+SIGMA_ARGS ?=
+
+sigma_groups:
+	@mkdir -p doc/review $(ANALYSIS)
+	{ echo "$$(date -u +%F): make sigma_groups $(SIGMA_ARGS) ($(PYTHON) benches/review/sigma_groups.py: signoff sim benches/review/sigma_groups.toml mismatch --schematic --corner tt --samples 30 --seed $(SEED) -D cells=COPY -j 2), schematic"; \
+	  $(PYTHON) benches/review/sigma_groups.py --work $(ANALYSIS)/sigma_groups --samples 30 --seed $(SEED) --jobs 2 $(SIGMA_ARGS); \
+	} | tee doc/review/sigma_groups.txt
+
+# Vref(T) near 55 C: the tc sweep at two tolerances, a 1 C sweep of the core and the kit's devices alone
+TCSTEP_RUNS := tt:extracted slow_cold:extracted fast_hot:extracted tt:schematic
+
+tcstep:
+	@mkdir -p doc/review $(RUNS)/tcstep
+	{ echo "$$(date -u +%F): make tcstep (signoff sim benches/review/tcstep.toml tcstep --corner CORNER [--schematic]), extracted core at three corners, schematic at tt"; \
+	  status=0; \
+	  for run in $(TCSTEP_RUNS); do \
+	    corner=$${run%%:*}; view=$${run#*:}; out=$(RUNS)/tcstep/$${corner}_$$view; \
+	    $(SIGNOFF) sim benches/review/tcstep.toml tcstep --corner $$corner $$([ $$view = schematic ] && echo --schematic) \
+	      --out $$out -j 1 > $$out.log 2>&1 || status=1; \
+	    echo; echo "=== $$corner, $$view"; \
+	    grep -E '^tcstep .*wide_gap_uv=' $$out.log || { echo "no figures, see $$out.log"; status=1; }; \
+	    grep -vE '^[a-z_0-9]+ = ' $$out/spec/tcstep/$$corner/command.log || status=1; \
+	  done; \
+	  [ $$status = 0 ] || echo "FAILED: a run stopped or printed no figures"; \
+	  exit $$status; \
+	} | tee doc/review/tcstep.txt
 
 # block unit benches at the three corners
 units:

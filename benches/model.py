@@ -55,7 +55,8 @@ def main():
     # core block run: temperature, supply and the test path at that code
     probes = " ".join(CORE_PROBES)
     supply_names = [f"core_vdd{index}.txt" for index in range(len(SUPPLIES))]
-    control = [*macro.set_code(code), "dc temp -40 125 5", f"wrdata core_sweep.txt {probes}",
+    # reltol 1e-6 as in the tc bench: at 1e-4 the sweep carries a 26 uV error from 55 C up
+    control = [*macro.set_code(code), "option reltol=1e-6", "dc temp -40 125 5", f"wrdata core_sweep.txt {probes}",
                "dc temp 27 27 1", f"wrdata core_room.txt {probes}", *blocks.buffer_control("buffer")]
     for name, supply in zip(supply_names, SUPPLIES):
         control += [f"alter vsup dc = {supply}", "dc temp 27 27 1", f"wrdata {name} {probes}"]

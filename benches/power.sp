@@ -25,19 +25,26 @@ Vbuf_en buf_en_s 0 0
 * left at its default: with chgtol=1e-13 seven mismatch samples in 240 still
 * stopped there (design note "Convergence of the operating point and of the
 * power-up transients").
-.option reltol=1e-4 rshunt=1e12 method=gear
+* maxord=1 keeps gear at first order (backward Euler). On the extracted core,
+* second order carried 20 to 30 ns steps across the turn of the zero-current
+* npn13G2 units' base charge, as the core started or was kicked by the vddd
+* detector, and the next step then failed to converge at any length down to
+* 1e-19 s in 2 of 120 mismatch samples here at tt (vdda near 0.76 V) and in 23
+* of 180 start-up runs at slow_cold. trtol=1 still let one run in 30 stop
+* (design note "Time step at the npn13G2 turn-on").
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) i(vsup) i(viref)
 tran 0.2u 200u 0 0.02u
 meas tran vref_end avg v(vref) from=180u to=200u
 meas tran idd_end avg i(vsup) from=180u to=200u
 meas tran iref_end avg i(viref) from=180u to=200u
-meas tran dvbe_end avg v(xtop.vb) from=180u to=200u
+meas tran vb_end avg v(xtop.vb) from=180u to=200u
 meas tran vptat_end avg v(xtop.ptat) from=180u to=200u
 let vref_mv = vref_end * 1000
 let iref_ua = iref_end * 1e6
 let idd_ua = -idd_end * 1e6
-let core_on = dvbe_end - vptat_end
+let core_on = vb_end - vptat_end
 if core_on > 0.03
   echo "vref_mv = $&vref_mv"
   echo "iref_ua = $&iref_ua"

@@ -79,7 +79,10 @@ def main():
     note(f"code {code} gives {vref27:.3f} mV")
 
     # deck 2: that code over temperature
-    control = [*set_code(code), "dc temp -40 125 5", f"wrdata tc_sweep.txt {' '.join(PROBES)}",
+    # At reltol 1e-4 the 5 C sweep stops 26 uV short at 55 C and every later
+    # point keeps that error, so the sweep runs at 1e-6 (design note "Slope
+    # step in Vref(T) near 55 C").
+    control = [*set_code(code), "option reltol=1e-6", "dc temp -40 125 5", f"wrdata tc_sweep.txt {' '.join(PROBES)}",
                "dc temp 27 27 1", f"wrdata tc_room.txt {' '.join(PROBES)}"]
     path = spice.write_deck(folder / "tc_sweep.sp", deck(f"tc bench, code {code} from -40 to 125 C", body, control))
     spice.run(path, ["tc_sweep.txt", "tc_room.txt"])

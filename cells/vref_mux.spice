@@ -17,10 +17,13 @@ Xvbe1_p vbe1 sb_b bufin vdda sg13_hv_pmos w=1u l=1u $ as Xvref_p
 Xptat_n ptat sp bufin vss sg13_hv_nmos w=1u l=1u $ as Xvref_n
 Xptat_p ptat sp_b bufin vdda sg13_hv_pmos w=1u l=1u $ as Xvref_p
 
-* idle clamp, on while no select is high
+* idle clamp to vref, on while no select is high
+* Holding the idle input at vref rather than ground leaves the buffer's gate
+* charge near every channel's level, so a select moves it by at most about
+* 0.1 V instead of 0.6 V, and selecting vref itself moves it not at all.
 Xclamp_v bufin sv_b clamp1 vss sg13_hv_nmos w=1u l=0.5u $ small: only holds a gate
 Xclamp_b clamp1 sb_b clamp2 vss sg13_hv_nmos w=1u l=0.5u $ as Xclamp_v
-Xclamp_p clamp2 sp_b vss vss sg13_hv_nmos w=1u l=0.5u $ as Xclamp_v
+Xclamp_p clamp2 sp_b vref vss sg13_hv_nmos w=1u l=0.5u $ as Xclamp_v
 
 * wire estimates
 Cw_bufin bufin vss 5f

@@ -284,3 +284,55 @@ schematic unless it says extracted.
        and ABBA pairs; ``make layout`` prints every centroid.
      - LVS of the drawn core in ``signoff/vref_core.toml``, and its planted
        fault ``tests/faults/npn_q1_site_as_q2.patch``, which LVS must catch.
+   * - H1
+     - The tester bench built each sample's model from VBE1, dVBE and the
+       amplifier and buffer offsets only, so the model's untrimmed Vref lay up
+       to 6.7 mV from its circuit's, and the code that the procedure picked was
+       never set on the circuit.
+     - medium
+     - The model's out_ratio takes the ratio of the sample's circuit Vref to its
+       model's at code 16, so the output mirror and R4's ratio error are in the
+       model (the bench stops if the two differ by more than 0.3 mV afterwards),
+       and the picked code is set on the sample's own macro in a second deck of
+       the same netlist, checked to draw the same mismatch.
+     - Row tester_circuit (at most 5 mV on each of the 30 samples at tt,
+       extracted core), beside the rows tester and tester_typical.
+   * - H2
+     - Vref(T) at tt showed a slope step near 55 C (-8.3 to -15.1 and back to
+       -11.2 uV/K between 50 and 60 C, about 35 uV).
+     - low
+     - None in the circuit. The 5 C sweep at reltol 1e-4 stopped 26 uV short
+       on the step from 50 to 55 C and the later points kept that error
+       (design note "Slope step in Vref(T) near 55 C"). The tc bench and the
+       model bench's core sweep now run at reltol 1e-6.
+     - ``make tcstep`` (doc/review/tcstep.txt): at reltol 1e-6 the slopes run
+       -8.29, -9.82 and -11.33 uV/K, and a 1 C sweep from 40 to 70 C shows no
+       kink in any node, branch current or gm and no device changing region,
+       at the three corners on the extracted core and at tt on the schematic.
+       Rows tc and tc_typical at every corner from the corrected sweep.
+   * - H3
+     - Selecting vbe1 or ptat with the buffer on dipped Vref by up to 77 mV or
+       lifted it by up to 83 mV, and took up to 9.45 us to return within
+       0.5 mV, against a 10 us wait measured for the vref channel only.
+     - medium
+     - The idle clamp holds the buffer input at vref instead of ground (design
+       note "Select kick from the buffer's idle input"), so with the buffer on
+       no select moves Vref by more than about 5 mV. Enabling the buffer in the
+       same word as the vref select still lifts Vref by up to about 91 mV, so
+       the tester waits 15 us after every control word.
+     - Rows select_dip, select_rise and select_settle at 150 mV, 150 mV and
+       10 us for vref, vbe1 and ptat, with the buffer on before the select or
+       enabled with it, at every corner, extracted core. F3's dip on selecting
+       vref is now under 0.01 mV with the buffer on.
+   * - H7
+     - A differential threshold shift reaches Vref with a gain near 4.7, so a
+       dose row as planned is set by its assumed differential part, and the
+       kit's HV subcircuits take no delvto.
+     - medium
+     - Bench ``dose`` (benches/dose.py) sets delvto with alter on the inner PSP
+       devices of XMPA, XMPB, XMFA and XMFB of the extracted core, found by
+       connection, at 0 to 100 krad(SiO2) with an assumed 0.05 mV/krad stated
+       in the bench and the datasheet. The row holds the common shift, and the
+       differential part is printed as a sensitivity in mV per mV.
+     - Rows dose_drift (at most 0.5% at every corner) and
+       dose_xmpa_sensitivity (4 to 5.5 mV/mV at tt), extracted core.

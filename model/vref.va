@@ -65,6 +65,11 @@ module vref(vdda, vss, vddd, vref, iref, atest,
     parameter real r4_units = 209.0 / 3.0 from (0:inf);
     parameter real lsb_units = 1.0 / 3.0 from (0:inf);
 
+    // Vref branch current over the summed branch current, times R4's error
+    // against its drawn ratio to R2 and R3. It is 1 by design; the tester bench
+    // sets each sample's own value from that sample's block run.
+    parameter real out_ratio = 1.0 from (0:inf);
+
     // test buffer: atest = input + buf_offset + buf_slope (input - 0.75 V)
     parameter real buf_offset = 18.4e-6;
     parameter real buf_slope = -17.4e-6;
@@ -123,7 +128,7 @@ module vref(vdda, vss, vddd, vref, iref, atest,
 
         // branch current into the 1:1 mirror
         current = vb / (r3_units * ru) + (vb - ptat) / (r2_units * ru);
-        vout = r4 * current;
+        vout = out_ratio * r4 * current;
 
         V(vref, vss) <+ vout;
         iout = current * tanh(max(V(vdda, iref), 0.0) / iref_vsat);

@@ -59,6 +59,8 @@ def test_largest_first_in_either_order(tmp_path, order):
 def test_block_names():
     assert block_of("onoise_n.xtop.xcore.xmtb.nsg13_hv_pmos") == "xcore.xmtb"
     assert block_of("onoise_n.xmil.nsg13_hv_nmos") == "xmil"
+    assert block_of("onoise_q.xtop.xcore.x463.qnpn13g2") == "xcore.x463"
+    assert block_of("onoise_r.xtop.xcore.x463.rsub") == "xcore.x463"
 
 
 def test_missing_total_fails(tmp_path):

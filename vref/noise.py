@@ -4,7 +4,7 @@ import math
 import re
 
 LINE = re.compile(r"^(?P<name>\S.*?)\s*=\s*(?P<value>\S+)\s*$")
-CELL = re.compile(r"^onoise_n?\.?(?P<path>.+)$")
+CELL = re.compile(r"^onoise_(?:[a-z]\.)?(?P<path>.+)$")
 
 
 def read_dump(path):

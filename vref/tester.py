@@ -41,7 +41,7 @@ def run(read, target_mv=TARGET_MV, bits=BITS, window_mv=VBE1_WINDOW_MV):
     """Trim one die and return its code, its Vref reading and its VBE1 reading.
 
     read(channel, code) returns atest in mV with the buffer on, the channel
-    ("vbe1" or "vref") selected and the trim code applied, 10 us or more after
+    ("vbe1" or "vref") selected and the trim code applied, 15 us or more after
     the select. The tester first reads VBE1 at the default code. VBE1 at 27 C
     only shows that the core runs: a die whose VBE1 lies outside window_mv has
     a dead core (near 0 V), a core parked with both diodes nearly off, or a

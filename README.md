@@ -71,8 +71,10 @@ netlist and run the tester's procedure on the model. The controller rows come
 from Icarus (tac_bench, tac_reset) and from the kit's OpenROAD flow after
 detailed routing (tac_setup, tac_hold, tac_drc). The rows after the noise row
 are the project's own, not rows of the specification: the tester at typical
-(which the planted buffer fault must fail), the settling after a channel
-select, the power-up with vddd absent, iref, and the macro with its
+(which the planted buffer fault must fail) and on each sample's own macro at
+the code its procedure picked, the kick and settling after a select of each
+channel, the drift under an assumed total dose and its known-answer
+sensitivity, the power-up with vddd absent, iref, and the macro with its
 controller in d_cosim.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -168,7 +170,10 @@ typical and prints Vref, iref and the supply current. `make review` repeats the
 design-review runs recorded in `doc/review/`. The corner and mismatch records
 there come from `make startup_mismatch`, `sigma120`, `sequencing_mismatch`,
 `trim_extremes` and `crossings`, which take 5 to 50 minutes each on 2 to 5
-cores (`JOBS`).
+cores (`JOBS`); `startup_mismatch` runs three seeds and takes about two hours
+on 3 cores. The analysis of the core's noise and matching comes from `make
+noise_breakdown` (2 minutes) and `make sigma_groups` (about 90 minutes on 2
+cores), and `make tcstep` probes Vref(T) between 40 and 70 C.
 
 ## Layout of the repository
 
@@ -176,7 +181,7 @@ cores (`JOBS`).
 |---|---|
 | cells/ | one block a file: vref_core (with R4 and its trim), vref_startup, vref_lshift, vref_vdet, vref_mux, vref_buffer, and vref_top, which wires them |
 | layout/ | the core's layout in Magic Tcl (arrays, MOS block and the top cell that wires them), the EXTBlock step and the netlist that the sign-off simulates |
-| benches/ | ngspice decks, the tc command bench, review runs and block unit benches |
+| benches/ | ngspice decks, the tc, model, tester and dose command benches, review runs and block unit benches |
 | model/ | the Verilog-A model of Vref(T, VDD, trim) |
 | rtl/ | vref_tac, the test-access controller, and its Icarus testbenches |
 | flow/ | vref_tac through the kit's OpenROAD flow at the slow and fast Liberty corners |

@@ -202,7 +202,7 @@ word 00 switches the test path off and returns the trim to trim_pin.
 | test_data and test_frame hold after the rising edge | 2 ns |
 | rst_n release | with test_clk still, at least 20 ns before the first rising edge |
 | outputs after the update edge | within 20 ns, then through the level shifters |
-| wait after a select, before atest is read | 10 us |
+| wait after a select, before atest is read | 15 us |
 | wait after a change of the trim code, before atest is read | 15 us |
 
 The setup, hold and output figures are the budgets that the controller's flow
@@ -210,17 +210,25 @@ is timed against, with 5% derate at the slow and fast Liberty corners
 (tac_flow bench: worst setup slack 18.33 ns, worst hold slack 0.124 ns,
 no violations after detailed routing, about 2765 um2 of standard cells).
 
-Selecting the vref channel disturbs Vref. The mux's idle clamp holds the buffer
-input at ground, and when sel_vref rises that node's gate charge is shared with
-the 5 pF on vref. With the buffer on, Vref dips by at most 113.2 mV and is back
-within 0.5 mV of its final value within 5.8 us (select bench, three
-corners). The tester must therefore wait at least 10 us after selecting the
-vref channel before it reads atest. After the update edge that selects vbe1
-and forces code 31, atest is within 0.5 mV of vbe1 after at most 4.3 us, and
-Vref within 0.5 mV of its new level after at most 9.0 us (cosim bench, three
-corners, rows cosim_select_settle and cosim_trim_settle at 10 and 15 us). The
-tester therefore waits 15 us after a change of code. The settling after
-selecting ptat is not measured.
+A select disturbs Vref because the buffer's input gate (about 400 um2) is
+shared with the node that is selected. While no channel is selected, the mux's
+idle clamp holds the buffer input at vref, so selecting vref moves that gate by
+nothing and selecting vbe1 or ptat by about 0.1 V. The select bench raises one
+select at a time, with the buffer already on or enabled by the same control
+word, for each of vref, vbe1 and ptat at the three corners. Enabling the buffer
+with the vref select is the largest case: the input pair's channel charge then
+lifts Vref by up to 91.3 mV, and Vref is back within 0.5 mV after at most
+9.35 us (slow_cold). With the buffer already on, no select moves Vref by more
+than 5.2 mV or for longer than 5.6 us. The rows select_dip, select_rise and
+select_settle hold 150 mV, 150 mV and 10 us. The tester waits 15 us after
+every control word before it reads atest, which leaves 5 us over the rows for
+mismatch and for the crossing corners, where the select bench is not run.
+After the update edge that selects vbe1 with the buffer and forces code 31,
+atest is within 0.5 mV of vbe1 after at most 4.3 us, and Vref within 0.5 mV of
+its new level after at most 9.0 us (cosim bench, three corners, rows
+cosim_select_settle and cosim_trim_settle at 10 and 15 us). These figures are
+from `signoff sim signoff/vref.toml select --corner tt,slow_cold,fast_hot` on
+the extracted core; the sign-off run's are in the table above.
 
 ### The macro with its controller
 
@@ -250,7 +258,7 @@ code 16. The frames and waits below are the tester program's, and the decisions
 reading from a function that selects a channel and a code and returns atest:
 
 1. Reset the controller, send the key, and select vbe1 with the buffer on.
-   Wait 10 us and read atest.
+   Wait 15 us and read atest.
 2. Reject the die if VBE1 reads outside 620 to 720 mV. VBE1 reads 661.4 to
    674.7 mV over the 30 mismatch samples of the tester bench, so a reading
    outside the window means a dead or parked core or a broken test path. VBE1
@@ -270,16 +278,16 @@ too. The tester bench runs the procedure against the model of each of 30
 fixed-seed mismatch samples at tt. Each sample's model takes VBE1, dVBE and the
 amplifier offset from a run of that sample's macro (extracted core) at 27 C,
 and the buffer's offset at the vbe1 and vref levels from the same run. The
-trimmed Vref of the model lies within 2.06 mV of 750 mV in every sample
-(row tester, at most 5 mV), with codes from 6 to 22; at tt
-without mismatch it lies 0.57 mV away (row tester_typical).
-
-The model leaves out the mismatch of the mirror and of the resistor strings,
-which no node voltage of the macro separates from the rest. A sample's model
-therefore lies a few millivolts from that sample's circuit before trim (up to
-6.7 mV over the 30 samples). This changes the code
-that the tester picks but hardly its final error, which the trim step and the
-buffer offset set.
+mismatch of the output mirror and of R4 against R2 and R3 shows in no node
+voltage, so the bench sets the model's out_ratio to the ratio of the sample's
+circuit Vref to its model's at code 16 (0.9912 to 1.0087 over the 30 samples),
+and the model's untrimmed Vref then equals the circuit's. The code that the
+procedure picks is then set on the sample's own macro. The trimmed Vref of the
+model lies within 2.35 mV of 750 mV in every sample (row tester, at most 5 mV),
+and that of the macro within 2.31 mV (row tester_circuit, at most 5 mV), with
+codes from 4 to 22. At tt without mismatch both lie 0.57 mV away (row
+tester_typical). These figures are from `signoff sim signoff/vref.toml tester
+--corner tt` on the extracted core; the sign-off run's are in the table above.
 
 ## Model
 
@@ -296,7 +304,7 @@ T0 = 300.15 K, dT = T - T0 and dV = vdda - 3.3 V:
     Ru    = ru0 (1 + ru_tc1 dT + ru_tc2 dT^2)
     R4    = Ru (209 + code)/3 + sum over bits k that are low of ron_k s(T, vdda)
     I     = (VBE1 + vos)/(104 Ru) + (dVBE + vos)/(22 Ru)
-    Vref  = R4 I,  iref = I
+    Vref  = out_ratio R4 I,  iref = I
     atest = node + buf_offset + buf_slope (node - 0.75 V)
 
 where s(T, vdda) scales the trim switches' on-resistance with temperature and
@@ -319,6 +327,7 @@ vbe1 and vref levels. At tt it gives:
 | ron_tc1, ron_tc2 | 3.50e-3 /K, 3.79e-6 /K^2 | the switches over temperature |
 | ron_vdd1, ron_vdd2 | -0.148 /V, 0.125 /V^2 | the switches over supply |
 | buf_offset, buf_slope | 0.018 mV, -17.4 uV/V | atest with vbe1 and with vref selected |
+| out_ratio | 1 | the design's value; the tester bench sets each sample's own |
 
 vg0 and eta are effective values. They absorb the temperature dependence of
 Q1's own bias current, which falls with temperature as iref does, so vg0 is not
@@ -331,6 +340,73 @@ The model holds the operating point only. It has no start-up, settling, select
 kick or noise, no mismatch of its own (a sample's parameters are put on its
 model card), and it is fitted at one corner at a time. Outside -40 to 125 C
 and 2.5 to 3.6 V it extrapolates.
+
+## Radiation
+
+Total dose reaches Vref mainly through the error amplifier's four input
+devices, the PMOS followers XMFA and XMFB and the NMOS pair XMPA and XMPB.
+Each side of the amplifier sits at the same bias, so a threshold shift that is
+alike on both sides cancels, and only the difference between the sides moves
+Vref. A threshold rise of 1 mV on XMPA alone lowers Vref by 4.73 mV, which is
+the gain from an input offset to Vref (R4 against R2 and R3).
+
+The dose bench (`benches/dose.py`) runs the extracted core at code 16 at each
+corner's temperature and supply. It sets the threshold of the inner PSP device
+of each of the four transistors with `alter` on its `delvto`, since the kit's HV
+subcircuits take no shift of their own. That value replaces the mismatch draw,
+so the bench runs without mismatch samples. The simulator's relative tolerance
+is 1e-6 in this deck, because at the benches' usual 1e-4 one operating point
+stepped from another can stop tens of microvolts short (design note "Slope step in Vref(T) near 55 C").
+
+### Assumed threshold shift
+
+No published dose-to-shift figure for the kit's 7 nm HV gate oxide was found,
+so the bench assumes one. Oxide-trapped charge gives a threshold shift that
+scales with the square of the oxide thickness. For 7 nm of SiO2 at 100 krad the
+charge generated (q kg D tox^2 / eps_ox, with kg = 8.1e12 pairs per cm3 and rad)
+corresponds to 0.18 V. A trapped fraction of a few percent, less the tunnel
+anneal of an oxide this thin, leaves a few millivolts. We take a |Vth| rise of
+0.05 mV per krad(SiO2), linear in dose:
+
+| Dose, krad(SiO2) | 0 | 10 | 30 | 50 | 100 |
+|---|---|---|---|---|---|
+| Assumed shift, mV | 0 | 0.5 | 1.5 | 2.5 | 5.0 |
+
+The row `dose_drift` applies the shift alike to all four devices. A second run
+gives the NMOS pair a fall of 5 mV and the PMOS followers a rise of 5 mV at
+100 krad, the sign that oxide-trapped charge alone gives each device type.
+
+### Results
+
+Runs of 2026-12-25 at code 16 (`signoff sim signoff/vref.toml dose --corner
+CORNER`), with the core from its extracted layout and the other blocks from
+their schematics. The rows are `dose_drift` (at most 0.5%, every corner) and
+`dose_xmpa_sensitivity` (4 to 5.5 mV/mV, tt).
+
+| Corner | Vref at 0 krad, mV | Change at 10 / 30 / 50 / 100 krad, % | Split shift at 100 krad, % | Vref fall per mV on XMPA, mV/mV |
+|---|---|---|---|---|
+| tt, 27 C | 750.57 | 9.7e-8 / 2.8e-7 / 4.7e-7 / 9.4e-7 | 3.1e-4 | 4.733 |
+| slow_cold, -40 C | 752.61 | 4.5e-7 / 1.4e-6 / 2.3e-6 / 4.5e-6 | 1.5e-3 | 4.737 |
+| fast_hot, 125 C | 745.65 | 2.7e-9 / 1.3e-9 / 5.6e-7 / 5.5e-7 | 4.3e-4 | 4.727 |
+
+Under the common shift Vref moves by less than 0.05 uV at every step and
+corner. That is at the level of the simulator's convergence, so these figures
+show only that the common part cancels, not a drift curve. The split shift
+moves Vref by 2 to 12 uV. What the design does not control is the difference
+between the two sides. With a gain of 4.73 mV/mV, a 0.8 mV difference at
+100 krad (16% of the assumed shift) would use the whole 0.5% row.
+
+The bench models the threshold shift of these four devices only. It leaves out
+the mirror and start-up devices, leakage, mobility loss and the npn13G2's gain
+loss under dose, none of which was simulated. The seed design measured a Vref
+change of 2.466% at 50 krad and 4.612% at 100 krad at 25 C on its 0.18 um
+chip under Co-60 (A CMOS Bandgap Reference Voltage/Current Bias Generator and
+Its Responses for Temperature and Radiation, section III.C, Radiation
+response, with the percentages given in its abstract). It found Vref nearly
+flat to 40 krad, rising steeply from 50 krad and flat again beyond 70 krad, and
+attributed the change to the threshold offset that dose built up across its
+amplifier's input pair and to its cascode mirror. Our figures are a model of
+the common part alone and are no forecast of a measured drift of that size.
 
 ## Layout
 

@@ -1,0 +1,101 @@
+# Time step at the npn13G2 turn-on
+
+The start-up and power-up decks integrate with gear at reltol 1e-4, rshunt
+1e12 and a held step (0.05 us on the 10 us ramp, 0.25 us on the 1 ms ramp,
+0.02 us in the power-up deck). On the schematic that ran every recorded
+sample. On the extracted core it did not.
+
+## Failing case
+
+Startup bench at slow_cold on the extracted core, 30 mismatch samples a seed,
+run on 2026-12-25 with
+`signoff sim signoff/vref.toml startup --corner slow_cold --samples 30 --seed SEED --at ramp_us=RAMP`:
+
+| Seed | 10 us ramp | 1 ms ramp |
+|---|---|---|
+| 12 | 1 of 30 stopped (14.12 us) | 5 of 30 (269 to 426 us) |
+| 13 | 5 of 30 (14.12 to 14.15 us) | 4 of 30 (425 to 426 us) |
+| 14 | 1 of 30 (14.14 us) | 7 of 30 (425.6 to 426.1 us) |
+
+Every stop reads "Timestep too small" with a step of 6e-20 or 3e-19 s, and
+names a unit of Q2 (mostly the first, x463), once a unit of Q1 and once node
+vdda. The power-up deck behind the mismatch row stopped the same way in 2 of
+the 120 samples of `make sigma120 VIEW=extracted` (seed 11, samples 110010 and
+110117, at 2.33 and 2.30 us). Copies of stopped decks run by hand (samples
+120008, 110010, 110117 and 110011) stop at the same instant to the printed
+digit, so the cases below are repeatable. The idle clamp of vref_mux moved
+from vss to vref while these sets ran: the 10 us sets and the 1 ms set of
+seed 12 have the clamp on vss, the 1 ms sets of seeds 13 and 14 on vref, and
+both stop the same way.
+
+The stops fall on two events. On the 10 us ramp and at 425 us on the 1 ms
+ramp (vdda near 1.06 V) the core is leaving its zero-current state. In sample
+120008 of seed 12 the kick pulls vcas from 2.36 to 1.47 V in 1.1 us, which
+couples ptat and vbe1 down to about -1 mV, and at 14.06 us the mirror starts
+to feed the core and ptat turns back up. Steps of 19 to 33 ns run through
+that turn up to 14.1248 us, and the next step then fails at every length. At
+269 and 274 us on the 1 ms ramp (vdda near 0.68 V) and at 2.3 us in the
+power-up deck (vdda near 0.76 V) the core is still off and the vddd
+detector's output is falling (0.54 to 0.11 V in 2 us).
+
+## What the step collapses on
+
+The npn13G2 instances have neither a thermal node nor an excess-phase node:
+`showmod` on a Q2 unit gives rth = 0 and selft = 0 (the kit sets rth from its
+selft, and ngspice's VBIC heats itself only for rth above zero; the unit's
+node t stays at 0 V) and td = 0 (the kit's sw_nqs is 0). What the unit
+integrates is its junction and base charge. At the stop in sample 120008 the
+B-E charge of x463 moves from -1.90 aC at the turn to -1.34 aC at the last
+accepted point, while the B-C charge holds its constant epi term of 0.75 aC.
+
+Looser Newton settings do not help. On sample 120008, itl4=100 and
+gmin=1e-10 stop at the same instant, abstol=1e-10 stops 0.1 us earlier and
+reltol=1e-3 4 us later. At a step of 1e-19 s the truncation limit on these
+charges (reltol times chgtol over the step, about 10 A) is far above anything
+in the circuit, so the last cuts come from the unit failing to converge at
+any step length, not from the truncation check. The message names whatever failed a convergence test
+last, a device or a node, so one stop names node vdda.
+
+The integration up to the event decides it. Settings that shorten the steps
+or lower the order before the event mend stops, and first order mends all:
+
+| Setting (on the stopped decks) | Runs through |
+|---|---|
+| chgtol=1e-16 | the 7 tried on the 10 us ramp, sample 120013 on the 1 ms ramp and the two power-up samples; not sample 120026 (269 us) |
+| trtol=1 | 14 of 14 tried; in the full set afterwards sample 110011 (seed 11, 1 ms, 274.5 us) still stopped |
+| method=trap | not sample 120008, which stops earlier (14.03 us) |
+| cshunt=1e-15 | the 3 tried, but it puts 1 fF on every node of the circuit |
+| maxord=1 | all 26 |
+
+With trtol=1 the step drops to 4 to 6 ns three times between 14.04 and
+14.22 us in sample 120008, where second order at the default trtol took one
+20 ns step. We read this as second order carrying the zero-current units'
+base charge across its turn in too long a step, which leaves a state from
+which the next step cannot be solved at any length. ngspice does not print
+which of the unit's branch currents fails its test, so the branch is not
+named here.
+
+## Fix
+
+`benches/startup.sp` and `benches/power.sp` set `maxord=1` beside
+`method=gear`, so every charge is integrated by backward Euler, with the reason
+written in each deck. No other transient deck showed the stop. The truncation
+check still sets the step. Sample 120001 of seed 12 (10 us ramp) took 5185
+points against 4355 and about a quarter longer, and settled at 11.05 us
+against 11.00 us with the same 749.152 mV.
+
+## Runs
+
+On the extracted core with the fix, `make startup_mismatch JOBS=3` (seeds 11,
+12 and 13 of 30 samples, slow_cold and fast_hot, both ramps, 360 runs,
+doc/review/startup_mismatch.txt, started 2026-12-25) gave a figure in every one
+of the 180 runs at slow_cold: settle_us 11.60 to 12.97 us on the 10 us ramp
+and vfinal_mv 730.5 to 775.1 mV. Seeds 12 and 13 are the ones that had
+stopped 6 and 9 runs of 60 before the fix. The two power-up samples 110010
+and 110117 run by hand with the fixed deck settle at 732.46 and 762.14 mV.
+
+`make sigma120 VIEW=extracted` and `make crossings` (now on the extracted
+core) are still to be run with the fixed decks. Before the fix, the two
+crossing start-up runs that had stopped (ff_cold_low on the 10 us ramp,
+ss_cold_high on the 1 ms ramp) ran through on the extracted core on
+2026-12-25, settling at 11.62 us and 753.06 mV.
