@@ -28,7 +28,10 @@ Vbuf_en buf_en_s 0 0
 * left at its default: with chgtol=1e-13 seven mismatch samples in 240 still
 * stopped there (design note "Convergence of the operating point and of the
 * power-up transients").
-.option reltol=1e-4 rshunt=1e12 method=gear
+* maxord=1 as in the startup deck: at second order the extracted npn13G2
+* units can stop the run as they start to conduct (design note "Time step at
+* the npn13G2 turn-on").
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1
 .control
 save i(vsup) v(xtop.vb) v(xtop.ptat)
 tran 0.2u 300u 0 0.05u

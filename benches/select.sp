@@ -36,7 +36,7 @@ Vedge_us edge_us 0 {edge_us}
 Redge_us edge_us 0 1
 
 * options as in the startup deck
-.option reltol=1e-4 rshunt=1e12 method=gear
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1
 .tran 0.1u {edge_us*1u+40u} 0 0.02u
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) v(edge_us)

@@ -29,7 +29,10 @@ Vsel_ptat sel_ptat_s 0 PWL(0 0 120u 0 120.001u {vddd})
 * left at its default: with chgtol=1e-13 seven mismatch samples in 240 still
 * stopped there (design note "Convergence of the operating point and of the
 * power-up transients").
-.option reltol=1e-4 rshunt=1e12 method=gear interp
+* maxord=1 as in the startup deck: at second order the extracted npn13G2
+* units can stop the run as they start to conduct (design note "Time step at
+* the npn13G2 turn-on").
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 interp
 .control
 save v(atest) v(vref) v(xtop.vbe1) v(xtop.ptat) v(xtop.vb)
 tran 1u 160u 0 0.05u
