@@ -102,6 +102,8 @@ r3sweep:
 # mismatch runs with a seed of their own, apart from the sign-off's samples
 JOBS ?= 4
 SEED ?= 11
+# start-up sets run side by side, each on JOBS cores
+SETS ?= 1
 RUNS := build/review
 space := $(subst ,, )
 
@@ -120,19 +122,26 @@ SEEDS ?= 11 12 13
 
 startup_mismatch:
 	@mkdir -p doc/review
-	{ echo "$$(date -u +%F): make startup_mismatch SEEDS='$(SEEDS)' (signoff sim signoff/vref.toml startup --corner CORNER --samples 30 --seed SEED --at ramp_us=RAMP), extracted core"; \
-	  status=0; start=$$(date +%s); \
-	  for corner in slow_cold fast_hot; do for ramp in 10 1000; do for seed in $(SEEDS); do \
-	    out=$(RUNS)/startup_mismatch/$${seed}_$${corner}_$$ramp; mkdir -p $$out; \
+	{ echo "$$(date -u +%F): make startup_mismatch SEEDS='$(SEEDS)' SETS=$(SETS) JOBS=$(JOBS) (signoff sim signoff/vref.toml startup --corner CORNER --samples 30 --seed SEED --at ramp_us=RAMP), extracted core"; \
+	  status=0; start=$$(date +%s); sets=""; \
+	  for corner in slow_cold fast_hot; do for ramp in 10 1000; do for seed in $(SEEDS); do sets="$$sets $${seed}_$${corner}_$$ramp"; done; done; done; \
+	  for set in $$sets; do \
+	    while [ $$(jobs -pr | wc -l) -ge $(SETS) ]; do sleep 5; done; \
+	    seed=$${set%%_*}; rest=$${set#*_}; corner=$${rest%_*}; ramp=$${rest##*_}; \
+	    out=$(RUNS)/startup_mismatch/$$set; rm -rf $$out; mkdir -p $$out; \
 	    $(SIGNOFF) sim signoff/vref.toml startup --corner $$corner --samples 30 --seed $$seed --at ramp_us=$$ramp \
-	      --out $$out -j $(JOBS) > $$out.log 2>&1 || status=1; \
+	      --out $$out -j $(JOBS) > $$out.log 2>&1 & \
+	  done; \
+	  wait; \
+	  for set in $$sets; do \
+	    seed=$${set%%_*}; rest=$${set#*_}; corner=$${rest%_*}; ramp=$${rest##*_}; out=$(RUNS)/startup_mismatch/$$set; \
 	    printf 'seed %s %s ramp_us=%s: ' $$seed $$corner $$ramp; \
 	    total=$$(ls -d $$out/spec/startup/*sample_* 2>/dev/null | wc -l); logs=$$(ls $$out/spec/startup/*sample_*/run.log); \
 	    $(SAMPLE_SUMMARY) $$logs || status=1; \
 	    figure=settle_us; $(MISSING); \
 	    grep -E '^startup .*mismatch' $$out.log || { echo "  no mismatch figures, see $$out.log"; status=1; }; \
-	  done; done; done; \
-	  echo "$$(( ($$(date +%s) - start + 30) / 60 )) minutes with JOBS=$(JOBS)"; \
+	  done; \
+	  echo "$$(( ($$(date +%s) - start + 30) / 60 )) minutes with SETS=$(SETS) and JOBS=$(JOBS)"; \
 	  [ $$status = 0 ] || echo "FAILED: a run stopped or a sample gave no figure"; \
 	  exit $$status; \
 	} | tee doc/review/startup_mismatch.txt

@@ -189,8 +189,9 @@ schematic unless it says extracted.
        779.1 mV) on the schematic, every run through, against 7.59 mV from the
        sign-off's 30 there (doc/review/sigma120.txt). On the extracted core the
        sign-off's 30 give 12.50 mV, and ``make sigma120 VIEW=extracted`` gives
-       10.1 mV over 118 of 120 samples; two stopped ngspice near vdda = 0.76 V
-       and stand in ``signoff/pending`` (doc/review/sigma120_extracted.txt).
+       10.20 mV over 120 of 120 samples, every one run through since the
+       power-up deck integrates at first order (H4,
+       doc/review/sigma120_extracted.txt).
    * - F3
      - With the buffer on, raising sel_vref dips Vref by about 107 mV, because
        the buffer input, clamped to ground until then, shares its gate charge

@@ -57,19 +57,19 @@ The controller's ports, its frame protocol and timing are in the datasheet
 ## Results
 
 Every figure below comes from one CI run, `make check` in `.ci/run` on a clean
-clone of commit 8815700 on 2026-12-25. It took 18.9 minutes on 8 cores, with
-two single-bench runs (tester and model) sharing the machine for part of it
-(signoff/vref.toml: benches 15.1 minutes and faults 1.9; signoff/vref_core.toml
-under 2). The clean-clone run of the commit before it, without that load, took
-15.0 minutes. `signoff run signoff/vref.toml` ends SIGNOFF PASS, and the table
-is copied from that run's `spec/table.md`. In every row of the macro the core
-(vref_core) is simulated from its extracted layout, and the start-up,
-detector, level shifters, mux and buffer from their schematics with estimated
-wire loads; signoff words the status "on the schematic" because of those
-blocks. The model and tester rows compare the Verilog-A model with that
-netlist and run the tester's procedure on the model. The controller rows come
-from Icarus (tac_bench, tac_reset) and from the kit's OpenROAD flow after
-detailed routing (tac_setup, tac_hold, tac_drc). The rows after the noise row
+clone of commit 97a80cf on 2026-12-26. It took 27.3 minutes on 8 cores, with a
+two-job review run (`make sigma120 VIEW=extracted`) sharing the machine
+throughout (signoff/vref.toml: benches 23.1 minutes and faults 2.2;
+signoff/vref_core.toml under 2). `signoff run signoff/vref.toml` ends SIGNOFF
+PASS, and the table is copied from that run's `spec/table.md`. In every row of
+the macro the core (vref_core) is simulated from its extracted layout, and the
+start-up, detector, level shifters, mux and buffer from their schematics with
+estimated wire loads; signoff words the status "on the schematic" because of
+those blocks. The model and tester rows compare the Verilog-A model with that
+netlist and run the tester's procedure on the model and on each sample's
+macro. The controller rows come from Icarus (tac_bench, tac_reset) and from
+the kit's OpenROAD flow after detailed routing (tac_setup, tac_hold,
+tac_drc). The rows after the noise row
 are the project's own, not rows of the specification: the tester at typical
 (which the planted buffer fault must fail) and on each sample's own macro at
 the code its procedure picked, the kick and settling after a select of each
@@ -79,54 +79,59 @@ controller in d_cosim.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 750.57 | mV | tt | 750.57 | 750.57 | met on the schematic |
+| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 750.54 | mV | tt | 750.54 | 750.54 | met on the schematic |
 | Vref at 27 C with the trim code that the search finds | at least 748, at most 752 | 751.37 | mV | fast_hot | 750.57 | 751.37 | met on the schematic |
 | Vref at the untrimmed code 16 less Vref at code 0 | at least 46 | 51.802 | mV | fast_hot | 51.802 | 52.684 | met on the schematic |
-| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 48.58 | mV | fast_hot | 48.58 | 49.394 | met on the schematic |
-| largest step between adjacent trim codes | at most 3.5 | 3.2953 | mV | slow_cold | 3.2404 | 3.2953 | met on the schematic |
-| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.765 | ppm/C | fast_hot | 12.259 | 21.765 | met on the schematic |
-| untrimmed Vref sigma under mismatch | at most 15 | 12.501 | mV | tt, sigma of 30 samples | 12.501 | 12.501 | met on the schematic |
-| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.4522 | mV | slow_cold temp=-40 | 0.070903 | 0.4522 | met on the schematic |
-| supply rejection at 10 kHz | at least 40 | 50.004 | dB | slow_cold | 50.004 | 50.501 | met on the schematic |
-| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 14.054 | us | fast_hot ramp_us=10 | 0 | 14.054 | met on the schematic |
-| buffer output against the selected node, worst channel | at most 2 | 0.046972 | mV | fast_hot | 0.012523 | 0.046972 | met on the schematic |
+| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 48.581 | mV | fast_hot | 48.581 | 49.394 | met on the schematic |
+| largest step between adjacent trim codes | at most 3.5 | 3.2955 | mV | slow_cold | 3.2407 | 3.2955 | met on the schematic |
+| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.524 | ppm/C | fast_hot | 12.068 | 21.524 | met on the schematic |
+| untrimmed Vref sigma under mismatch | at most 15 | 12.498 | mV | tt, sigma of 30 samples | 12.498 | 12.498 | met on the schematic |
+| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.4522 | mV | slow_cold temp=-40 | 0.071841 | 0.4522 | met on the schematic |
+| supply rejection at 10 kHz | at least 40 | 49.555 | dB | slow_cold | 49.555 | 50.026 | met on the schematic |
+| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 12.397 | us | slow_cold ramp_us=10 | 0 | 12.397 | met on the schematic |
+| buffer output against the selected node, worst channel | at most 2 | 0.047124 | mV | fast_hot | 0.012523 | 0.047124 | met on the schematic |
 | vdda current, test buffer off | at most 30 | 18.763 | uA | tt | 18.763 | 18.763 | met on the schematic |
-| phase margin of the error-amplifier loop | at least 45 | 77.341 | deg | slow_cold | 77.341 | 80.875 | met on the schematic |
-| phase margin of the test buffer into the tester pin | at least 45 | 55.474 | deg | fast_hot | 55.474 | 66.614 | met on the schematic |
-| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 | 0.0594 | mV | tt | 0.0594 | 0.0594 | met on the schematic |
-| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 | 2.061 | mV | tt sample 9 | 0.0109 | 2.061 | met on the schematic |
+| phase margin of the error-amplifier loop | at least 45 | 77.332 | deg | slow_cold | 77.332 | 80.866 | met on the schematic |
+| phase margin of the test buffer into the tester pin | at least 45 | 55.477 | deg | fast_hot | 55.477 | 66.615 | met on the schematic |
+| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 | 0.0612 | mV | tt | 0.0612 | 0.0612 | met on the schematic |
+| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 | 2.3456 | mV | tt sample 2 | 0.004 | 2.3456 | met on the schematic |
 | self-checking bench of the test-access controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 18.334 | ns | tt | 18.334 | 18.334 | met |
 | worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1242 | ns | tt | 0.1242 | 0.1242 | met |
 | violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| temperature coefficient at typical | at most 30 | 12.259 | ppm/C | tt | 12.259 | 12.259 | met on the schematic (stretch) |
-| Vref noise at 10 kHz, from .noise | at most 300 | 670.68 | nV/rtHz | fast_hot | 506.71 | 670.68 | missed on the schematic (stretch) |
-| Vref after the tester's trim procedure in the model at typical, buffer offset included | at most 5 | 0.5725 | mV | tt | 0.5725 | 0.5725 | met on the schematic |
-| Vref dip as the vref channel is selected with the buffer on | at most 150 | 113.2 | mV | fast_hot | 106.45 | 113.2 | met on the schematic |
-| time from selecting the vref channel to Vref within 0.5 mV of final | at most 10 | 5.8177 | us | slow_cold | 3.6716 | 5.8177 | met on the schematic |
-| largest shifter output held low by the safe state, vddd absent, vdda above 2.5 V | at most 300 | 0.020093 | mV | fast_hot ramp_us=10 | 7.9644e-05 | 0.020093 | met on the schematic |
-| Vref 50 us after vdda reaches 2.5 V with vddd absent, against the code-16 level | at most 1 | 0.014789 | % | tt ramp_us=1000 | 3.0295e-07 | 0.014789 | met on the schematic |
-| largest move of Vref from the start of vddd's ramp, against the code-16 level | at most 1 | 0.0067175 | % | tt ramp_us=1000 | 0.00093883 | 0.0067175 | met on the schematic |
+| temperature coefficient at typical | at most 30 | 12.068 | ppm/C | tt | 12.068 | 12.068 | met on the schematic (stretch) |
+| Vref noise at 10 kHz, from .noise | at most 300 | 669.55 | nV/rtHz | fast_hot | 506.29 | 669.55 | missed on the schematic (stretch) |
+| Vref after the tester's trim procedure in the model at typical, buffer offset included | at most 5 | 0.5669 | mV | tt | 0.5669 | 0.5669 | met on the schematic |
+| Vref of each sample's macro at the code that its tester procedure picked, against 750 mV | at most 5 | 2.3105 | mV | tt sample 2 | 0.0007 | 2.3105 | met on the schematic |
+| Vref dip as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 25.353 | mV | slow_cold buffer_edge=1 channel=2 | 0.0025865 | 25.353 | met on the schematic |
+| Vref rise as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 91.193 | mV | fast_hot buffer_edge=1 channel=0 | 0.024417 | 91.193 | met on the schematic |
+| time from a select to Vref within 0.5 mV of final, every channel, buffer on before or enabled with it | at most 10 | 9.3808 | us | slow_cold buffer_edge=1 channel=0 | 0 | 9.3808 | met on the schematic |
+| largest Vref change up to 100 krad(SiO2), common threshold shift on the amplifier's pair and followers | at most 0.5 | 4.5336e-06 | % | slow_cold | 5.5656e-07 | 4.5336e-06 | met on the schematic |
+| Vref fall per mV of threshold rise on the pair device XMPA alone | at least 4, at most 5.5 | 4.7333 | mV/mV | tt | 4.7333 | 4.7333 | met on the schematic |
+| largest shifter output held low by the safe state, vddd absent, vdda above 2.5 V | at most 300 | 0.020038 | mV | fast_hot ramp_us=10 | 7.9644e-05 | 0.020038 | met on the schematic |
+| Vref 50 us after vdda reaches 2.5 V with vddd absent, against the code-16 level | at most 1 | 0.021969 | % | fast_hot ramp_us=10 | 3.5048e-06 | 0.021969 | met on the schematic |
+| largest move of Vref from the start of vddd's ramp, against the code-16 level | at most 1 | 0.0070104 | % | tt ramp_us=1000 | 0.00085407 | 0.0070104 | met on the schematic |
 | least iref from -40 to 125 C, code 16, diode load | at least 2.3 | 2.5376 | uA | slow_cold | 2.5376 | 3.0556 | met on the schematic |
 | greatest iref from -40 to 125 C, code 16, diode load | at most 3.4 | 3.1478 | uA | fast_hot | 2.6019 | 3.1478 | met on the schematic |
 | iref temperature coefficient, box method, -40 to 125 C | at most 250 | 178.9 | ppm/C | fast_hot | 150.82 | 178.9 | met on the schematic |
-| largest change of iref as the pin moves from 0 V to vdda - 1.2 V, against the diode load | at most 1 | 0.0063615 | % | fast_hot | 0.0003419 | 0.0063615 | met on the schematic |
-| atest against vbe1 after the controller selects the vbe1 channel | at most 2 | 0.0406 | mV | fast_hot | 0.0118 | 0.0406 | met on the schematic |
-| Vref at the forced code 31 less Vref at the chip's code 16 | at least 46 | 47.403 | mV | fast_hot | 47.403 | 50.385 | met on the schematic |
-| time from the update edge to atest within 0.5 mV of vbe1 | at most 10 | 4.275 | us | slow_cold | 3.875 | 4.275 | met on the schematic |
-| time from the update edge to Vref within 0.5 mV of its value at code 31 | at most 15 | 8.975 | us | slow_cold | 6.575 | 8.975 | met on the schematic |
+| largest change of iref as the pin moves from 0 V to vdda - 1.2 V, against the diode load | at most 1 | 0.0062953 | % | fast_hot | 0.00034191 | 0.0062953 | met on the schematic |
+| atest against vbe1 after the controller selects the vbe1 channel | at most 2 | 0.0407 | mV | fast_hot | 0.0118 | 0.0407 | met on the schematic |
+| Vref at the forced code 31 less Vref at the chip's code 16 | at least 46 | 49.136 | mV | tt | 49.136 | 52.214 | met on the schematic |
+| time from the update edge to atest within 0.5 mV of vbe1 | at most 10 | 3.975 | us | tt | 3.675 | 3.975 | met on the schematic |
+| time from the update edge to Vref within 0.5 mV of its value at code 31 | at most 15 | 6.675 | us | fast_hot | 3.175 | 6.675 | met on the schematic |
 
 The noise row is a stretch row and is missed at every corner: 569 nV/rtHz at
-tt against 300, with the amplifier's followers and input pair and the branch
-B mirror top as the largest terms (listed in `signoff/pending`). Untrimmed
-sigma is the row with the least margin. The sign-off's 30 samples give
-12.50 mV on the extracted core. 120 samples with another seed give 10.72 mV
-on the schematic (721.6 to 779.1 mV, `make sigma120`,
-doc/review/sigma120.txt) and 10.1 mV on the extracted core over the 118
-samples that ran (729.4 to 781.8 mV, `make sigma120 VIEW=extracted`,
-doc/review/sigma120_extracted.txt). The other two stopped ngspice near
-vdda = 0.76 V and are listed in `signoff/pending`.
+tt against 300 (507 to 670 over the corners), with the amplifier's followers
+and input pair and the branch B mirror top as the largest terms (listed in
+`signoff/pending`, broken down by device, string and term in
+doc/review/noise_breakdown.txt). Untrimmed sigma is the row with the least
+margin. The sign-off's 30 samples give 12.50 mV on the extracted core. 120
+samples with another seed give 10.72 mV on the schematic (721.6 to 779.1 mV,
+`make sigma120`, doc/review/sigma120.txt) and 10.20 mV on the extracted core,
+every sample run through (729.4 to 781.7 mV, `make sigma120 VIEW=extracted`,
+doc/review/sigma120_extracted.txt). The npn units carry 8.75 mV of it, the
+amplifier 4.41 and the mirror tops 3.21 (schematic, `make sigma_groups`).
 
 The three planted faults of the macro were caught in the same run: the
 start-up without its pull-down on vg fails startup, the test buffer's input
@@ -139,7 +144,7 @@ fault caught by LVS, and the temperature row on the extracted core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| temperature coefficient of the extracted core, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.765 | ppm/C | fast_hot | 12.259 | 21.765 | met |
+| temperature coefficient of the extracted core, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.524 | ppm/C | fast_hot | 12.068 | 21.524 | met |
 
 ## Running it
 

@@ -114,15 +114,15 @@ model, or from the controller's logic runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
 |---|---|---|---|---|---|---|
-| Vref, untrimmed | code 16, 27 C | | 750.57 | | mV | power, tt only, extracted core |
+| Vref, untrimmed | code 16, 27 C | | 750.54 | | mV | power, tt only, extracted core |
 | Vref, trimmed | 27 C, code from the trim search | 750.57 (tt) | 750.57 | 751.37 (fast_hot) | mV | tc, extracted core |
 | Untrimmed Vref sigma | code 16, 30 fixed-seed mismatch samples | | 12.50 | | mV | mismatch, tt only, extracted core |
-| Temperature coefficient, box method | -40 to 125 C, trimmed | 12.26 (tt) | 12.26 | 21.77 (fast_hot) | ppm/C | tc, extracted core |
+| Temperature coefficient, box method | -40 to 125 C, trimmed | 12.07 (tt) | 12.07 | 21.52 (fast_hot) | ppm/C | tc, extracted core |
 | Line regulation | vdda 2.5 to 3.6 V, at -40 C and 125 C | 0.071 (slow_cold, 125 C) | 0.413 (-40 C) | 0.452 (slow_cold, -40 C) | mV | line, extracted core |
-| Supply rejection | 10 kHz | 50.0 (slow_cold) | 50.5 | 50.5 (tt) | dB | psrr, extracted core |
-| Start-up, Vref within 1% | from vdda at 2.5 V, 10 us ramp | 11.0 (tt) | 11.0 | 14.1 (fast_hot) | us | startup, extracted core |
+| Supply rejection | 10 kHz | 49.6 (slow_cold) | 50.0 | 50.0 (tt) | dB | psrr, extracted core |
+| Start-up, Vref within 1% | from vdda at 2.5 V, 10 us ramp | 10.0 (tt) | 10.0 | 12.4 (slow_cold) | us | startup, extracted core |
 | Start-up, Vref within 1% | 1 ms ramp | 0 | 0 | 0 | us | startup, extracted core |
-| Noise at Vref | 10 kHz | 507 (slow_cold) | 569 | 671 (fast_hot) | nV/rtHz | noise (.noise), extracted core |
+| Noise at Vref | 10 kHz | 506 (slow_cold) | 569 | 670 (fast_hot) | nV/rtHz | noise (.noise), extracted core |
 | Supply current | test buffer off, 3.3 V, 27 C | | 18.76 | | uA | idd, tt only, extracted core |
 | Error-amplifier loop phase margin | | 77.3 (slow_cold) | 78.9 | 80.9 (fast_hot) | deg | loop, extracted core |
 | iref | 27 C, code 16, diode load | 2.59 (slow_cold) | 2.83 | 3.12 (fast_hot) | uA | iref, extracted core |
@@ -134,12 +134,17 @@ model, or from the controller's logic runs.
 | Largest trim step | adjacent codes | 3.24 (fast_hot) | 3.28 | 3.30 (slow_cold) | mV | trim, extracted core |
 | Test-path error | atest against the selected node, worst channel | 0.013 (slow_cold) | 0.022 | 0.047 (fast_hot) | mV | testpath, extracted core |
 | Test buffer phase margin | 50 pF and 1 MOhm | 55.5 (fast_hot) | 61.9 | 66.6 (slow_cold) | deg | buffer, extracted core |
-| Vref dip on selecting vref | buffer on | 106.5 (slow_cold) | 106.8 | 113.2 (fast_hot) | mV | select, extracted core |
-| Vref back within 0.5 mV | after selecting vref | 3.67 (fast_hot) | 4.59 | 5.82 (slow_cold) | us | select, extracted core |
-| atest within 0.5 mV of vbe1 | from the update edge that selects vbe1 | 3.9 (fast_hot) | 4.1 | 4.3 (slow_cold) | us | cosim, extracted core with the controller |
-| Vref within 0.5 mV at code 31 | from the update edge that forces it | 6.6 (fast_hot) | 7.9 | 9.0 (slow_cold) | us | cosim, extracted core with the controller |
-| Model against the core | Vref, -40 to 125 C | | 0.059 | | mV | model, tt only, model against extracted core |
-| Trimmed Vref from 750 mV, after the tester's procedure | 30 mismatch samples | 0.011 | 0.57 (no mismatch) | 2.06 | mV | tester, tt, model of each sample |
+| Vref dip or rise on a select | vref, vbe1 or ptat, buffer already on | 1.00 (slow_cold) | 2.60 | 5.25 (fast_hot) | mV | select, extracted core |
+| Vref back within 0.5 mV | after a select, buffer already on | 0.92 (slow_cold) | 3.72 | 5.58 (fast_hot) | us | select, extracted core |
+| Vref dip or rise on a select | buffer enabled with the select | 84.0 (tt) | 84.0 | 91.2 (fast_hot) | mV | select, extracted core |
+| Vref back within 0.5 mV | after a select, buffer enabled with it | 8.20 (fast_hot) | 8.61 | 9.38 (slow_cold) | us | select, extracted core |
+| atest within 0.5 mV of vbe1 | from the update edge that selects vbe1 | 3.7 (slow_cold) | 4.0 | 4.0 (tt) | us | cosim, extracted core with the controller |
+| Vref within 0.5 mV at code 31 | from the update edge that forces it | 3.2 (slow_cold) | 4.7 | 6.7 (fast_hot) | us | cosim, extracted core with the controller |
+| Model against the core | Vref, -40 to 125 C | | 0.061 | | mV | model, tt only, model against extracted core |
+| Trimmed Vref from 750 mV, after the tester's procedure | 30 mismatch samples | 0.004 | 0.57 (no mismatch) | 2.35 | mV | tester, tt, model of each sample |
+| Trimmed Vref from 750 mV, each sample's macro at its picked code | 30 mismatch samples | 0.0007 | 0.57 (no mismatch) | 2.31 | mV | tester, tt, extracted core |
+| Vref change under total dose | up to 100 krad(SiO2), assumed common shift | 5.6e-7 (fast_hot) | 9.4e-7 | 4.5e-6 (slow_cold) | % | dose, extracted core |
+| Vref fall per mV of threshold on XMPA | | | 4.73 | | mV/mV | dose, tt only, extracted core |
 | Controller setup slack | slow and fast Liberty, 5% derate | | 18.33 | | ns | tac_flow, routed |
 | Controller hold slack | slow and fast Liberty, 5% derate | | 0.124 | | ns | tac_flow, routed |
 
@@ -217,18 +222,17 @@ nothing and selecting vbe1 or ptat by about 0.1 V. The select bench raises one
 select at a time, with the buffer already on or enabled by the same control
 word, for each of vref, vbe1 and ptat at the three corners. Enabling the buffer
 with the vref select is the largest case: the input pair's channel charge then
-lifts Vref by up to 91.3 mV, and Vref is back within 0.5 mV after at most
-9.35 us (slow_cold). With the buffer already on, no select moves Vref by more
-than 5.2 mV or for longer than 5.6 us. The rows select_dip, select_rise and
+lifts Vref by up to 91.2 mV, and Vref is back within 0.5 mV after at most
+9.38 us (slow_cold). With the buffer already on, no select moves Vref by more
+than 5.3 mV or for longer than 5.6 us. The rows select_dip, select_rise and
 select_settle hold 150 mV, 150 mV and 10 us. The tester waits 15 us after
 every control word before it reads atest, which leaves 5 us over the rows for
 mismatch and for the crossing corners, where the select bench is not run.
 After the update edge that selects vbe1 with the buffer and forces code 31,
-atest is within 0.5 mV of vbe1 after at most 4.3 us, and Vref within 0.5 mV of
-its new level after at most 9.0 us (cosim bench, three corners, rows
-cosim_select_settle and cosim_trim_settle at 10 and 15 us). These figures are
-from `signoff sim signoff/vref.toml select --corner tt,slow_cold,fast_hot` on
-the extracted core; the sign-off run's are in the table above.
+atest is within 0.5 mV of vbe1 after at most 4.0 us, and Vref within 0.5 mV of
+its new level after at most 6.7 us (cosim bench, three corners, rows
+cosim_select_settle and cosim_trim_settle at 10 and 15 us). These figures come from
+the CI run of the Results section (extracted core).
 
 ### The macro with its controller
 
@@ -238,7 +242,7 @@ transistor-level macro through ngspice's d_cosim at each corner. rst_n falls
 code 16 comes through pass-through. From 25 us the tester's lines, driven
 through 1 kOhm with 1 ns edges at vddd, send the key and then the word BF.
 atest then reads vbe1 within 0.041 mV, and Vref rises by
-47.4 to 50.4 mV to code 31 (rows cosim_atest and cosim_trim, three corners).
+49.1 to 52.2 mV to code 31 (rows cosim_atest and cosim_trim, three corners).
 
 ### Power sequencing
 
@@ -286,8 +290,8 @@ procedure picks is then set on the sample's own macro. The trimmed Vref of the
 model lies within 2.35 mV of 750 mV in every sample (row tester, at most 5 mV),
 and that of the macro within 2.31 mV (row tester_circuit, at most 5 mV), with
 codes from 4 to 22. At tt without mismatch both lie 0.57 mV away (row
-tester_typical). These figures are from `signoff sim signoff/vref.toml tester
---corner tt` on the extracted core; the sign-off run's are in the table above.
+tester_typical). These figures come from the CI run of the Results
+section (extracted core).
 
 ## Model
 
@@ -332,7 +336,7 @@ vbe1 and vref levels. At tt it gives:
 vg0 and eta are effective values. They absorb the temperature dependence of
 Q1's own bias current, which falls with temperature as iref does, so vg0 is not
 the band gap of silicon. Over -40 to 125 C at tt the model follows the
-extracted core's Vref within 0.059 mV (row model, at most 2 mV).
+extracted core's Vref within 0.061 mV (row model, at most 2 mV).
 
 ![Model against the extracted core](vref_model.png)
 
@@ -485,16 +489,16 @@ sign-off run named under Results, and the layout picture by
 ## Results
 
 The figures on this page come from one CI run, `make check` in `.ci/run` on a
-clean clone of commit 8815700 on 2026-12-25. `signoff run signoff/vref.toml`
-ended SIGNOFF PASS there, with every row of the specification met except the
-noise stretch row (569 nV/rtHz at tt against 300), and its three planted faults
-caught. `signoff run signoff/vref_core.toml` ended SIGNOFF PASS, with no DRC
-error, an LVS match and the temperature row met on the extracted core. The
-README holds that run's whole table of rows.
+clean clone of commit 97a80cf on 2026-12-26, unless a figure names another
+run. `signoff run signoff/vref.toml` ended SIGNOFF PASS there, with every row
+of the specification met except the noise stretch row (569 nV/rtHz at tt
+against 300), and its three planted faults caught. `signoff run
+signoff/vref_core.toml` ended SIGNOFF PASS, with no DRC error, an LVS match and
+the temperature row met on the extracted core. The README holds that run's
+whole table of rows.
 
 Untrimmed sigma is the row with the least margin. The sign-off's 30 samples give
 12.50 mV on the extracted core. 120 samples with another seed give 10.72 mV on
 the schematic (721.6 to 779.1 mV, `make sigma120`, doc/review/sigma120.txt) and
-10.1 mV on the extracted core over the 118 samples that ran (729.4 to 781.8 mV,
-`make sigma120 VIEW=extracted`, doc/review/sigma120_extracted.txt). The other
-two stopped ngspice near vdda = 0.76 V and are listed in `signoff/pending`.
+10.20 mV on the extracted core, every sample run through (729.4 to 781.7 mV,
+`make sigma120 VIEW=extracted`, doc/review/sigma120_extracted.txt).

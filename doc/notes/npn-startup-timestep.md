@@ -79,7 +79,10 @@ named here.
 
 `benches/startup.sp` and `benches/power.sp` set `maxord=1` beside
 `method=gear`, so every charge is integrated by backward Euler, with the reason
-written in each deck. No other transient deck showed the stop. The truncation
+written in each deck. The testpath deck then stopped the same way at the
+crossing ff_cold_low (13.3 us, Q2's first unit) and ran through with
+`maxord=1`, so every deck that powers the macro up in a transient (idd,
+testpath, select, sequencing and cosim as well) now sets it. The truncation
 check still sets the step. Sample 120001 of seed 12 (10 us ramp) took 5185
 points against 4355 and about a quarter longer, and settled at 11.05 us
 against 11.00 us with the same 749.152 mV.
