@@ -325,6 +325,28 @@ schematic unless it says extracted.
        10 us for vref, vbe1 and ptat, with the buffer on before the select or
        enabled with it, at every corner, extracted core. F3's dip on selecting
        vref is now under 0.01 mV with the buffer on.
+   * - H4
+     - Start-up under mismatch on the extracted core stopped ngspice with
+       "timestep too small" at a Q2 unit in up to 7 of 30 samples a set, as Q2
+       began to conduct, and two samples of ``make sigma120 VIEW=extracted``
+       stopped the same way; the record of 120 of 120 was on the schematic.
+     - high
+     - The npn13G2 units have no thermal or excess-phase node here (selft=0,
+       td=0); the step collapses on their base charge after second-order gear
+       has carried a 20 to 30 ns step across its turn. Every deck that powers
+       the macro up in a transient integrates at first order (``maxord=1``),
+       with the reason in the deck (design note "Time step at the npn13G2
+       turn-on").
+     - ``make startup_mismatch`` on the extracted core: seeds 11, 12 and 13 of
+       30 samples at slow_cold and fast_hot on both ramps: every one of the 360 runs ran through
+       without a simulator stop (52 minutes); 8 runs at fast_hot (samples
+       110026, 110030, 120008 and 130017 on both ramps) printed no figure
+       because their untrimmed Vref, 713.7 to 719.8 mV, lies below the start-up
+       bench's 720 to 780 mV window, and they stand in ``signoff/pending``
+       (doc/review/startup_mismatch.txt). ``make sigma120 VIEW=extracted``: 120
+       of 120 samples. ``make crossings`` on the extracted core: every run of the nine benches at the six
+       crossings gave its figure and every row was met
+       (doc/review/crossings.txt).
    * - H7
      - A differential threshold shift reaches Vref with a gain near 4.7, so a
        dose row as planned is set by its assumed differential part, and the

@@ -175,8 +175,8 @@ typical and prints Vref, iref and the supply current. `make review` repeats the
 design-review runs recorded in `doc/review/`. The corner and mismatch records
 there come from `make startup_mismatch`, `sigma120`, `sequencing_mismatch`,
 `trim_extremes` and `crossings`, which take 5 to 50 minutes each on 2 to 5
-cores (`JOBS`); `startup_mismatch` runs three seeds and takes about two hours
-on 3 cores. The analysis of the core's noise and matching comes from `make
+cores (`JOBS`); `startup_mismatch` runs three seeds and takes 52 minutes with
+`SETS=3 JOBS=2`. The analysis of the core's noise and matching comes from `make
 noise_breakdown` (2 minutes) and `make sigma_groups` (about 90 minutes on 2
 cores), and `make tcstep` probes Vref(T) between 40 and 70 C.
 

@@ -89,16 +89,18 @@ against 11.00 us with the same 749.152 mV.
 
 ## Runs
 
-On the extracted core with the fix, `make startup_mismatch JOBS=3` (seeds 11,
-12 and 13 of 30 samples, slow_cold and fast_hot, both ramps, 360 runs,
-doc/review/startup_mismatch.txt, started 2026-12-25) gave a figure in every one
-of the 180 runs at slow_cold: settle_us 11.60 to 12.97 us on the 10 us ramp
-and vfinal_mv 730.5 to 775.1 mV. Seeds 12 and 13 are the ones that had
-stopped 6 and 9 runs of 60 before the fix. The two power-up samples 110010
-and 110117 run by hand with the fixed deck settle at 732.46 and 762.14 mV.
-
-`make sigma120 VIEW=extracted` and `make crossings` (now on the extracted
-core) are still to be run with the fixed decks. Before the fix, the two
-crossing start-up runs that had stopped (ff_cold_low on the 10 us ramp,
-ss_cold_high on the 1 ms ramp) ran through on the extracted core on
-2026-12-25, settling at 11.62 us and 753.06 mV.
+On the extracted core with the fix (2026-12-26): `make sigma120 VIEW=extracted`
+ran all 120 samples, 10.20 mV (doc/review/sigma120_extracted.txt), and the two
+samples that had stopped (110010 and 110117) give 732.44 and 762.11 mV. `make crossings`, now
+on the extracted core, gave a figure in every run, the testpath run at
+ff_cold_low included, and met every row (doc/review/crossings.txt). `make
+startup_mismatch` runs seeds 11, 12 and 13 of 30 samples at slow_cold and
+fast_hot on both ramps, 360 runs (doc/review/startup_mismatch.txt). Every
+one of them ran through without a simulator stop, in 52 minutes with three
+sets side by side on two cores each. At slow_cold every run settled (11.60 to
+12.97 us on the 10 us ramp). At fast_hot 8 runs, samples 110026, 110030,
+120008 and 130017 on both ramps, printed no figure: the core started, but their
+untrimmed Vref of 713.7 to 719.8 mV lies below the start-up bench's window of
+720 to 780 mV, which the untrimmed spread at fast_hot (mean near 745.6 mV,
+sigma near 10 mV) reaches below. They are listed in `signoff/pending` until
+the window is set from the trim range and the sets are run again.
