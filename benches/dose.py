@@ -12,7 +12,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from vref import spice  # noqa: E402
-from vref.macro import check_core, deck, kit_osdi, netlist, required_file, set_code, work_folder  # noqa: E402
+from vref.macro import check_core, deck, kit_osdi, netlist, required_file, set_code, top_and_extra, work_folder  # noqa: E402
 
 CODE = 16
 PROBES = ["v(vref)", "v(xtop.vb)", "v(xtop.ptat)"]
@@ -112,13 +112,7 @@ def main():
     cells = required_file("SIGNOFF_NETLIST")
     folder = work_folder()
     temp = corner_temp()
-    top = ROOT / "cells" / "vref_top.spice"
-    if not top.is_file():
-        raise RuntimeError(f"{top} is missing")
-    extra = [(ROOT / name).resolve() for name in sys.argv[1:]]
-    for path in extra:
-        if not path.is_file():
-            raise RuntimeError(f"{path} is missing")
+    top, extra = top_and_extra(ROOT, sys.argv[1:])
 
     devices = find_devices(cells.read_text())
     note(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')} at {temp:g} C, "

@@ -11,7 +11,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from vref import box, spice, trim  # noqa: E402
-from vref.macro import (BITS, INPUTS, check_core, deck, kit_osdi, netlist, required_file,  # noqa: E402,F401
+from vref.macro import (BITS, INPUTS, check_core, deck, kit_osdi, netlist, required_file, top_and_extra,  # noqa: E402,F401
                         set_code, work_folder)
 
 TARGET_MV = 750.0
@@ -39,16 +39,7 @@ def main():
     cells = required_file("SIGNOFF_NETLIST")
     folder = work_folder()
     models = kit_osdi()
-    top = ROOT / "cells" / "vref_top.spice"
-    if not top.is_file():
-        raise RuntimeError(f"{top} is missing")
-
-    # Schematic cells that the netlist does not hold, named on the command line
-    # by a configuration that draws only some of them.
-    extra = [(ROOT / name).resolve() for name in sys.argv[1:]]
-    for path in extra:
-        if not path.is_file():
-            raise RuntimeError(f"{path} is missing")
+    top, extra = top_and_extra(ROOT, sys.argv[1:])
     note(f"corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, work folder {folder}")
 
     # The OSDI models must be loaded before the decks are read, so they go in a

@@ -27,6 +27,20 @@ def work_folder():
     return Path(os.environ["SIGNOFF_DIR"]).resolve()
 
 
+def top_and_extra(root, names):
+    """vref_top, and the schematic cells named on a command bench's command line.
+
+    A configuration that draws only some of the blocks names the others'
+    schematics there, since its netlist does not hold them.
+    """
+    top = Path(root) / "cells" / "vref_top.spice"
+    extra = [(Path(root) / name).resolve() for name in names]
+    for path in (top, *extra):
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing")
+    return top, extra
+
+
 def nominal_supply():
     """The corner's vdda from $SIGNOFF_VDD."""
     text = os.environ.get("SIGNOFF_VDD", "").strip()
