@@ -107,11 +107,13 @@ SETS ?= 1
 RUNS := build/review
 space := $(subst ,, )
 
-# one line a set: samples that printed both figures, worst settle_us, vfinal_mv range
+# one line a set: samples that printed both figures, worst settle_us, vfinal_mv
+# range, and the largest pull-down current of any sample
 SAMPLE_SUMMARY = awk -v total="$$total" 'function finish() { if (settle != "" && final != "") { good++; if (worst == "" || settle > worst) worst = settle; \
 	    if (low == "" || final < low) low = final; if (high == "" || final > high) high = final }; settle = final = "" } \
 	  FNR == 1 && NR > 1 { finish() } /^settle_us =/ { settle = $$3 } /^vfinal_mv =/ { final = $$3 } \
-	  END { finish(); printf "%d of %d samples started and settled, worst settle_us %s, vfinal_mv %s to %s\n", good, total, worst, low, high; exit good < total || total == 0 }'
+	  /^pulldown_na =/ { if (pull == "" || $$3 + 0 > pull + 0) pull = $$3 } \
+	  END { finish(); printf "%d of %d samples started and settled, worst settle_us %s, vfinal_mv %s to %s, pulldown_na at most %s\n", good, total, worst, low, high, pull; exit good < total || total == 0 }'
 
 # every sample run that printed no $$figure, with the first complaint in its log
 MISSING = for log in $$logs; do grep -q "^$$figure =" $$log || \

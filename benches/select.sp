@@ -67,7 +67,7 @@ let vref_peak_mv = vhigh * 1000
 let vref_rise_mv = (vhigh - vbefore) * 1000
 let vref_final_mv = vfin * 1000
 let vref_back_us = back * 1e6
-if vref_final_mv > 720 and vref_final_mv < 780 and core_on > 0.03
+if vref_final_mv > 690 and vref_final_mv < 810 and core_on > 0.03
   echo "vref_before_mv = $&vref_before_mv"
   echo "vref_dip_mv = $&vref_dip_mv"
   echo "vref_peak_mv = $&vref_peak_mv"
@@ -75,7 +75,7 @@ if vref_final_mv > 720 and vref_final_mv < 780 and core_on > 0.03
   echo "vref_final_mv = $&vref_final_mv"
   echo "vref_back_us = $&vref_back_us"
 else
-  echo "Vref at the end of the run is $&vref_final_mv mV, outside 720 to 780 mV: no figure"
+  echo "Vref at the end of the run is $&vref_final_mv mV, outside 690 to 810 mV: no figure"
 end
 .endc
 .end

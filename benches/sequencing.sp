@@ -71,7 +71,7 @@ let vref_final_mv = vfin * 1000
 let early_error_pct = 100 * abs(early - vfin) / vfin
 let move_mv = move * 1000
 let move_pct = 100 * move / vfin
-if vref_final_mv > 720 and vref_final_mv < 780 and core_on > 0.03
+if vref_final_mv > 690 and vref_final_mv < 810 and core_on > 0.03
   echo "shift_ramp_mv = $&shift_ramp_mv"
   echo "shift_max_mv = $&shift_max_mv"
   echo "vref_early_mv = $&vref_early_mv"
@@ -80,7 +80,7 @@ if vref_final_mv > 720 and vref_final_mv < 780 and core_on > 0.03
   echo "move_mv = $&move_mv"
   echo "move_pct = $&move_pct"
 else
-  echo "Vref at the end of the run is $&vref_final_mv mV, outside 720 to 780 mV: no figure"
+  echo "Vref at the end of the run is $&vref_final_mv mV, outside 690 to 810 mV: no figure"
 end
 .endc
 .end

@@ -46,6 +46,7 @@ Rvdd_set vdd_set 0 1
 .tran 0.1u {ramp_us*1u+200u} 0 {max(0.05u, ramp_us*0.25n)}
 .control
 save v(vref) v(vdda) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vdd_set)
+save @n.xtop.xstart.xmpg2.nsg13_hv_nmos[ids] @n.xtop.xstart.xmpc2.nsg13_hv_nmos[ids]
 run
 let ramp = v(ramp_us)[0] * 1e-6
 let t0 = ramp * 2.5 / v(vdd_set)[0]
@@ -69,12 +70,22 @@ if settle_us < 0
   let settle_us = 0
 end
 
+* Started: Q2 conducts (over 30 mV across R2), both pull-downs carry under
+* 1 nA, and Vref lies within 690 to 810 mV, about six sigma of the untrimmed
+* spread. The pull-down current is checked on its own, because a pull-down
+* held at a few nA, or at a fraction of a uA once the pair's gm has grown,
+* leaves Vref inside the window.
+let pull_vg_na = abs(@n.xtop.xstart.xmpg2.nsg13_hv_nmos[ids][n-1]) * 1e9
+let pull_vcas_na = abs(@n.xtop.xstart.xmpc2.nsg13_hv_nmos[ids][n-1]) * 1e9
+let pull_na = max(pull_vg_na, pull_vcas_na)
 let vfin_mv = vfin * 1000
-if vfin_mv > 720 and vfin_mv < 780 and core_on > 0.03
+let core_on_mv = core_on * 1000
+echo "pulldown_na = $&pull_na"
+if vfin_mv > 690 and vfin_mv < 810 and core_on_mv > 30 and pull_na < 1
   echo "settle_us = $&settle_us"
   echo "vfinal_mv = $&vfin_mv"
 else
-  echo "Vref after 200 us of flat supply is $&vfin_mv mV, outside 720 to 780 mV: no figure"
+  echo "core not counted as started after 200 us of flat supply: Vref $&vfin_mv mV (690 to 810), drop across R2 $&core_on_mv mV (over 30), pull-downs $&pull_na nA (under 1): no figure"
 end
 
 * waveforms for the datasheet plot
