@@ -52,8 +52,8 @@ schematic unless it says extracted.
        a parked core, and at slow_cold the pin behind 1 Ohm never crosses 2.5 V.
      - medium
      - The time origin is the ramp time scaled by 2.5 V over the corner's vdda,
-       and settle_us is printed only when Vref after 200 us of flat supply lies
-       within 720 to 780 mV.
+       and settle_us is printed only when the core counts as started after
+       200 us of flat supply (see J5).
      - ``benches/startup.sp``, and the planted fault
        ``tests/faults/startup_no_pulldown.patch``, which removes the start-up
        pull-down and must fail the startup row (it does in the sign-off run).
@@ -338,15 +338,13 @@ schematic unless it says extracted.
        with the reason in the deck (design note "Time step at the npn13G2
        turn-on").
      - ``make startup_mismatch`` on the extracted core: seeds 11, 12 and 13 of
-       30 samples at slow_cold and fast_hot on both ramps: every one of the 360 runs ran through
-       without a simulator stop (52 minutes); 8 runs at fast_hot (samples
-       110026, 110030, 120008 and 130017 on both ramps) printed no figure
-       because their untrimmed Vref, 713.7 to 719.8 mV, lies below the start-up
-       bench's 720 to 780 mV window, and they stand in ``signoff/pending``
+       30 samples at slow_cold and fast_hot on both ramps; every one of the 360
+       runs ran through without a simulator stop and gave its figure once the
+       start-up bench counts a core as started as in J5
        (doc/review/startup_mismatch.txt). ``make sigma120 VIEW=extracted``: 120
-       of 120 samples. ``make crossings`` on the extracted core: every run of the nine benches at the six
-       crossings gave its figure and every row was met
-       (doc/review/crossings.txt).
+       of 120 samples. ``make crossings`` on the extracted core: every run of
+       the nine benches at the six crossings gave its figure and every row was
+       met (doc/review/crossings.txt).
    * - H7
      - A differential threshold shift reaches Vref with a gain near 4.7, so a
        dose row as planned is set by its assumed differential part, and the
@@ -359,3 +357,23 @@ schematic unless it says extracted.
        differential part is printed as a sensitivity in mV per mV.
      - Rows dose_drift (at most 0.5% at every corner) and
        dose_xmpa_sensitivity (4 to 5.5 mV/mV at tt), extracted core.
+   * - J5
+     - The start-up bench's 720 to 780 mV window for a started core is
+       narrower than the untrimmed spread at fast_hot: 4 of 90 fresh samples
+       (110026, 110030, 120008 and 130017) start at 713.7 to 719.8 mV and
+       printed no figure on either ramp. A wider window alone passes a
+       pull-down left on: with the vcas pull-down's gates on dv instead of the
+       kick, Vref settles at 745.6 to 752.6 mV with 9.9 to 13.1 nA in the
+       pull-downs, inside even the old window.
+     - high
+     - The bench counts the core as started, and prints settle_us and
+       vfinal_mv, only when 200 us after vdda is flat Vref lies within 690 to
+       810 mV at code 16 (the trim range about the target), the drop across R2
+       is over 30 mV (Q2 conducts), and each of the two pull-downs carries
+       under 1 nA; it prints their currents as pulldown_na. The select and
+       sequencing benches take the same 690 to 810 mV window.
+     - ``make startup_mismatch`` on the extracted core (H4), and the planted
+       fault ``tests/faults/startup_pulldown_held.patch``, which must fail the
+       startup row: on a patched copy all six runs of the startup bench (three
+       corners, both ramps) gave no figure, caught by the pull-down current
+       alone; the sign-off run of ``signoff/vref.toml`` applies it.

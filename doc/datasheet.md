@@ -492,7 +492,7 @@ The figures on this page come from one CI run, `make check` in `.ci/run` on a
 clean clone of commit 97a80cf on 2026-12-26, unless a figure names another
 run. `signoff run signoff/vref.toml` ended SIGNOFF PASS there, with every row
 of the specification met except the noise stretch row (569 nV/rtHz at tt
-against 300), and its three planted faults caught. `signoff run
+against 300), and its four planted faults caught. `signoff run
 signoff/vref_core.toml` ended SIGNOFF PASS, with no DRC error, an LVS match and
 the temperature row met on the extracted core. The README holds that run's
 whole table of rows.

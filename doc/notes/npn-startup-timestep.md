@@ -96,11 +96,10 @@ on the extracted core, gave a figure in every run, the testpath run at
 ff_cold_low included, and met every row (doc/review/crossings.txt). `make
 startup_mismatch` runs seeds 11, 12 and 13 of 30 samples at slow_cold and
 fast_hot on both ramps, 360 runs (doc/review/startup_mismatch.txt). Every
-one of them ran through without a simulator stop, in 52 minutes with three
-sets side by side on two cores each. At slow_cold every run settled (11.60 to
-12.97 us on the 10 us ramp). At fast_hot 8 runs, samples 110026, 110030,
-120008 and 130017 on both ramps, printed no figure: the core started, but their
-untrimmed Vref of 713.7 to 719.8 mV lies below the start-up bench's window of
-720 to 780 mV, which the untrimmed spread at fast_hot (mean near 745.6 mV,
-sigma near 10 mV) reaches below. They are listed in `signoff/pending` until
-the window is set from the trim range and the sets are run again.
+one of them ran through without a simulator stop and gave its figure, in 51
+minutes with three sets side by side on two cores each. At slow_cold the 10 us
+ramp settled in 11.60 to 12.97 us, at fast_hot in 11.46 to 13.89 us. Four
+samples at fast_hot (110026, 110030, 120008 and 130017) start at 713.7 to
+719.8 mV untrimmed. An earlier bench window of 720 to 780 mV left them without
+a figure, and the bench now counts a core as started from its pull-down
+currents and a window of 690 to 810 mV (design review, J5).
