@@ -55,8 +55,9 @@ schematic unless it says extracted.
        and settle_us is printed only when the core counts as started after
        200 us of flat supply (see J5).
      - ``benches/startup.sp``, and the planted fault
-       ``tests/faults/startup_no_pulldown.patch``, which removes the start-up
-       pull-down and must fail the startup row (it does in the sign-off run).
+       ``tests/faults/startup_no_pulldown.patch``, which puts the gates of the
+       start-up's pull-down on vg on vss and must fail the startup row (it does
+       in the sign-off run).
    * - R4
      - The follower current sources have no room for a cascode at slow_cold.
      - medium

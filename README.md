@@ -134,7 +134,7 @@ doc/review/sigma120_extracted.txt). The npn units carry 8.75 mV of it, the
 amplifier 4.41 and the mirror tops 3.21 (schematic, `make sigma_groups`).
 
 The four planted faults of the macro were caught in the same run: the
-start-up without its pull-down on vg fails startup, the start-up with its vcas
+start-up whose pull-down on vg never conducts fails startup, the start-up with its vcas
 pull-down held on fails startup, the test buffer's input
 pair drawn unequal fails tester_typical, and the controller that compares the
 key on the first frame only fails tac_bench.
