@@ -57,10 +57,9 @@ The controller's ports, its frame protocol and timing are in the datasheet
 ## Results
 
 Every figure below comes from one CI run, `make check` in `.ci/run` on a clean
-clone of commit 97a80cf on 2026-12-26. It took 27.3 minutes on 8 cores, with a
-two-job review run (`make sigma120 VIEW=extracted`) sharing the machine
-throughout (signoff/vref.toml: benches 23.1 minutes and faults 2.2;
-signoff/vref_core.toml under 2). `signoff run signoff/vref.toml` ends SIGNOFF
+clone of commit f8e9530 on 2026-12-26. It took 23.6 minutes on 8 cores
+(signoff/vref.toml: benches 18.9 minutes and faults 2.7; signoff/vref_core.toml
+2.0; the builds and pytest under 1). `signoff run signoff/vref.toml` ends SIGNOFF
 PASS, and the table is copied from that run's `spec/table.md`. In every row of
 the macro the core (vref_core) is simulated from its extracted layout, and the
 start-up, detector, level shifters, mux and buffer from their schematics with

@@ -489,7 +489,7 @@ sign-off run named under Results, and the layout picture by
 ## Results
 
 The figures on this page come from one CI run, `make check` in `.ci/run` on a
-clean clone of commit 97a80cf on 2026-12-26, unless a figure names another
+clean clone of commit f8e9530 on 2026-12-26, unless a figure names another
 run. `signoff run signoff/vref.toml` ended SIGNOFF PASS there, with every row
 of the specification met except the noise stretch row (569 nV/rtHz at tt
 against 300), and its four planted faults caught. `signoff run
