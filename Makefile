@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: power check test layout pex rtl model plots signoff review deadband headroom r3sweep branches units clean \
-	startup_mismatch sigma120 sequencing_mismatch trim_extremes crossings noise_breakdown sigma_groups tcstep
+	overdrive startup_mismatch sigma120 sequencing_mismatch trim_extremes crossings noise_breakdown sigma_groups tcstep
 
 # typical power-up: Vref, iref and supply current
 power:
@@ -70,13 +70,19 @@ signoff:
 CORNERS := tt slow_cold fast_hot
 REVIEW := benches/review/review.toml
 
-review: deadband headroom r3sweep branches
+review: deadband overdrive headroom r3sweep branches
 
 deadband:
 	@mkdir -p doc/review
 	{ echo "$$(date -u +%F): make deadband (signoff sim $(REVIEW) deadband --corner CORNER), schematic"; \
 	  for corner in $(CORNERS); do $(SIGNOFF) sim $(REVIEW) deadband --corner $$corner | sed -n 1p; done; \
 	} | tee doc/review/deadband.txt
+
+overdrive:
+	@mkdir -p doc/review
+	{ echo "$$(date -u +%F): make overdrive (signoff sim $(REVIEW) overdrive --corner CORNER), schematic"; \
+	  for corner in $(CORNERS); do $(SIGNOFF) sim $(REVIEW) overdrive --corner $$corner | sed -n 1p; done; \
+	} | tee doc/review/overdrive.txt
 
 headroom:
 	@mkdir -p doc/review
@@ -121,13 +127,17 @@ MISSING = for log in $$logs; do grep -q "^$$figure =" $$log || \
 
 # 360 runs: three seeds of 30 samples at slow_cold and fast_hot on both ramps
 SEEDS ?= 11 12 13
+# REUSE=1 keeps every set whose run on disk has finished and runs the others
+REUSE ?=
 
 startup_mismatch:
 	@mkdir -p doc/review
-	{ echo "$$(date -u +%F): make startup_mismatch SEEDS='$(SEEDS)' SETS=$(SETS) JOBS=$(JOBS) (signoff sim signoff/vref.toml startup --corner CORNER --samples 30 --seed SEED --at ramp_us=RAMP), extracted core"; \
+	{ echo "$$(date -u +%F): make startup_mismatch SEEDS='$(SEEDS)' SETS=$(SETS) JOBS=$(JOBS) REUSE=$(REUSE) (signoff sim signoff/vref.toml startup --corner CORNER --samples 30 --seed SEED --at ramp_us=RAMP), extracted core"; \
 	  status=0; start=$$(date +%s); sets=""; \
 	  for corner in slow_cold fast_hot; do for ramp in 10 1000; do for seed in $(SEEDS); do sets="$$sets $${seed}_$${corner}_$$ramp"; done; done; done; \
 	  for set in $$sets; do \
+	    if [ -n "$(REUSE)" ] && grep -qE '^startup .*mismatch' $(RUNS)/startup_mismatch/$$set.log 2>/dev/null; then \
+	      echo "set $$set: the finished run on disk is reused"; continue; fi; \
 	    while [ $$(jobs -pr | wc -l) -ge $(SETS) ]; do sleep 5; done; \
 	    seed=$${set%%_*}; rest=$${set#*_}; corner=$${rest%_*}; ramp=$${rest##*_}; \
 	    out=$(RUNS)/startup_mismatch/$$set; rm -rf $$out; mkdir -p $$out; \
@@ -143,7 +153,7 @@ startup_mismatch:
 	    figure=settle_us; $(MISSING); \
 	    grep -E '^startup .*mismatch' $$out.log || { echo "  no mismatch figures, see $$out.log"; status=1; }; \
 	  done; \
-	  echo "$$(( ($$(date +%s) - start + 30) / 60 )) minutes with SETS=$(SETS) and JOBS=$(JOBS)"; \
+	  echo "$$(( ($$(date +%s) - start + 30) / 60 )) minutes with SETS=$(SETS) and JOBS=$(JOBS)$(if $(REUSE), for the sets not reused)"; \
 	  [ $$status = 0 ] || echo "FAILED: a run stopped or a sample gave no figure"; \
 	  exit $$status; \
 	} | tee doc/review/startup_mismatch.txt
@@ -235,7 +245,7 @@ crossings:
 ANALYSIS ?= build/analysis_work
 
 noise_breakdown:
-	@mkdir -p doc/review
+	@mkdir -p doc/review $(ANALYSIS)
 	{ echo "$$(date -u +%F): make noise_breakdown (signoff sim signoff/vref.toml noise --corner CORNER -j 1; $(PYTHON) benches/review/noise_breakdown.py), extracted core"; \
 	  status=0; \
 	  for corner in $(CORNERS); do \

@@ -31,7 +31,11 @@ Vbuf_en buf_en_s 0 0
 * maxord=1 as in the startup deck: at second order the extracted npn13G2
 * units can stop the run as they start to conduct (design note "Time step at
 * the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1
+* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
+* any extracted node. With maxord=1 alone the second cut's extracted core
+* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
+* ramp (design note "Time step at the npn13G2 turn-on").
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15
 .control
 save i(vsup) v(xtop.vb) v(xtop.ptat)
 tran 0.2u 300u 0 0.05u

@@ -32,7 +32,11 @@ Vbuf_en buf_en_s 0 0
 * 1e-19 s in 2 of 120 mismatch samples here at tt (vdda near 0.76 V) and in 23
 * of 180 start-up runs at slow_cold. trtol=1 still let one run in 30 stop
 * (design note "Time step at the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1
+* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
+* any extracted node. With maxord=1 alone the second cut's extracted core
+* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
+* ramp (design note "Time step at the npn13G2 turn-on").
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) i(vsup) i(viref)
 tran 0.2u 200u 0 0.02u

@@ -42,7 +42,11 @@ Rvdd_set vdd_set 0 1
 * detector, and the next step then failed to converge at any length down to
 * 1e-19 s in 23 of 180 mismatch runs at slow_cold. trtol=1 still let one run in
 * 30 stop (design note "Time step at the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1
+* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
+* any extracted node. With maxord=1 alone the second cut's extracted core
+* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
+* ramp (design note "Time step at the npn13G2 turn-on").
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15
 .tran 0.1u {ramp_us*1u+200u} 0 {max(0.05u, ramp_us*0.25n)}
 .control
 save v(vref) v(vdda) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vdd_set)

@@ -32,7 +32,11 @@ Vsel_ptat sel_ptat_s 0 PWL(0 0 120u 0 120.001u {vddd})
 * maxord=1 as in the startup deck: at second order the extracted npn13G2
 * units can stop the run as they start to conduct (design note "Time step at
 * the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 interp
+* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
+* any extracted node. With maxord=1 alone the second cut's extracted core
+* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
+* ramp (design note "Time step at the npn13G2 turn-on").
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15 interp
 .control
 save v(atest) v(vref) v(xtop.vbe1) v(xtop.ptat) v(xtop.vb)
 tran 1u 160u 0 0.05u

@@ -15,10 +15,12 @@ XP8 p7 gate source well sg13_hv_pmos w=0.35u l=10u
 
 .subckt vref_startup vdda vss vg vcas vb ptat
 
-* sense tail from vg, a twentieth of the core current, in 8 um sections
-XMT1 t1 vg vdda vdda sg13_hv_pmos w=1u l=8u
-XMT2 t2 vg t1 vdda sg13_hv_pmos w=1u l=8u
-XMT3 tail vg t2 vdda sg13_hv_pmos w=1u l=8u
+* sense tail from vg, a twentieth of the core current: W/L 1/40 against the
+* tops' 12/20, four 10 um sections
+XMT1 t1 vg vdda vdda sg13_hv_pmos w=1u l=10u
+XMT2 t2 vg t1 vdda sg13_hv_pmos w=1u l=10u
+XMT3 t3 vg t2 vdda sg13_hv_pmos w=1u l=10u
+XMT4 tail vg t3 vdda sg13_hv_pmos w=1u l=10u
 
 * Q2 detector: the vb side is twice as wide, so the ptat side wins only once
 * vb - ptat passes 30 to 50 mV over the corners. In the dead band vb equals
@@ -43,8 +45,8 @@ XMK5 k4 vss vdda vdda vref_startup_pullup
 XMKN kick on vss vss sg13_hv_nmos w=2u l=1u
 
 * pull-downs: long, so the kick stays a current of a few uA
-XMPG1 vg kick pg vss sg13_hv_nmos w=0.5u l=10u
-XMPG2 pg kick vss vss sg13_hv_nmos w=0.5u l=10u
+XMPG1 vg kick pg vss sg13_hv_nmos w=1u l=10u
+XMPG2 pg kick vss vss sg13_hv_nmos w=1u l=10u
 XMPC1 vcas kick pc vss sg13_hv_nmos w=0.5u l=10u
 XMPC2 pc kick vss vss sg13_hv_nmos w=0.5u l=10u
 

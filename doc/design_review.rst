@@ -346,6 +346,32 @@ schematic unless it says extracted.
        of 120 samples. ``make crossings`` on the extracted core: every run of
        the nine benches at the six crossings gave its figure and every row was
        met (doc/review/crossings.txt).
+   * - H5
+     - The plan's noise table leaves out the rppd strings, about 175 of the
+       569 nV/rtHz, so with every other target met the total stays near 316 at
+       tt.
+     - high
+     - The budget note adds the strings. The branch current rose 1.25 times
+       with the resistor unit shortened from 13.5 to 10.8 um and every count
+       kept, and R2 grew to 27 units with Q2 at 80 units (design note "Noise
+       attempts of the core's second cut").
+     - ``make noise_breakdown`` on the extracted second cut, strings summed:
+       144 nV/rtHz from the strings at tt (R2 110, R3 70, R4 58), 268 in all
+       (doc/review/noise_breakdown.txt).
+   * - H6
+     - Quieter mirror tops pull vg down, and every copy on vg runs at several
+       times its current unless it changes with them.
+     - high
+     - The tops' source-gate voltage at slow_cold is 164 mV above the first
+       cut's (within 0.2 V). The follower sources, tail reference, iref top
+       and the buffer's tail and second stage are built of the tops' 2.4 by
+       20 um finger (4, 1, 4, 4 and 40 fingers), the start-up's sense tail is
+       W/L 1/40, and the buffer's enable charge cancel was resized by the
+       select bench (64 by 8 um).
+     - ``make headroom`` with the dose bench's 5 mV at 100 krad on the pair and
+       followers: worst margin 173 mV at slow_cold, on the tops' drain-end
+       sections (doc/review/headroom.txt). Rows buffer_pm, select_dip,
+       select_rise, select_settle and testpath in the sign-off run.
    * - H7
      - A differential threshold shift reaches Vref with a gain near 4.7, so a
        dose row as planned is set by its assumed differential part, and the
@@ -358,6 +384,48 @@ schematic unless it says extracted.
        differential part is printed as a sensitivity in mV per mV.
      - Rows dose_drift (at most 0.5% at every corner) and
        dose_xmpa_sensitivity (4 to 5.5 mV/mV at tt), extracted core.
+   * - H9
+     - A larger input-pair gm raises the loop's unity gain and costs phase
+       margin or area.
+     - medium
+     - The gates on vg (some 3700 um2) hold several times Cc's charge, so Cc
+       shrank from 36 by 36 to 30 by 30 um with the margin above 75 degrees.
+       The drawn core measures 353.1 by 105.8 um (0.037 mm2).
+     - Row loop_pm at every corner (at least 60 degrees for the second cut)
+       and the startup row at slow_cold on the 10 us ramp, extracted core.
+   * - J1
+     - The plan's first levers reach about 360 nV/rtHz at tt, not 290.
+     - high
+     - The amplifier took the current first, in weak inversion (followers
+       400 by 2 um at 2.7 uA, pair 180 by 4.5 um at 2.0 uA), and the density
+       ratio rose to 40, which lowers the gain from the amplifier to Vref.
+     - Four attempts with their breakdowns in the design note "Noise attempts
+       of the core's second cut"; the noise row at every corner, extracted.
+   * - J2
+     - Scaling the resistors by count would cut R2 to 17 units and stretch the
+       trim LSB from 3.3 to 4.3 mV.
+     - medium
+     - The unit is shortened from 13.5 to 10.8 um with every count kept, and
+       the trim switches are 1.25 times wider.
+     - Rows trim_step, trim_down and trim_up; ``make r3sweep``
+       (doc/review/r3sweep.txt).
+   * - J3
+     - A load mirror at low gm/Id latches the amplifier after an overdriven
+       start.
+     - high
+     - The load runs at gm/Id 5.4 at tt (operating review run).
+     - ``make overdrive``: a second pull-down pair held on for 20 us after
+       vdda is flat and then released; the core is back within 1% in 5.8 to
+       6.4 us at the three corners (doc/review/overdrive.txt).
+   * - J4
+     - More capacitance on vg slows the start-up's pull-down.
+     - medium
+     - The vg pull-down is twice as wide (1 by 10 um sections); no filter
+       capacitor on vref.
+     - The startup row (15.6 us at worst against 50, extracted core), and
+       ``make startup_mismatch`` on the extracted second cut: all 360 runs gave
+       their figure, worst settle 16.05 us (doc/review/startup_mismatch.txt).
+       ``make crossings`` has not yet run on the second cut (``signoff/pending``).
    * - J5
      - The start-up bench's 720 to 780 mV window for a started core is
        narrower than the untrimmed spread at fast_hot: 4 of 90 fresh samples
@@ -378,3 +446,12 @@ schematic unless it says extracted.
        startup row: on a patched copy all six runs of the startup bench (three
        corners, both ramps) gave no figure, caught by the pull-down current
        alone; the sign-off run of ``signoff/vref.toml`` applies it.
+   * - J6
+     - The copies on vg rise with the tops, and the supply came to 27.5 to
+       29.6 uA against 27.
+     - medium
+     - Tail mirror 6:1 with its reference at 0.68 uA, vcas sink a quarter of
+       that, branches 1.2 times the first cut's.
+     - ``make branches``: 26.98 uA at tt, 6.81 uA in branch A, 3.40 in each
+       of branch B and the Vref branch, 2.72 in iref, 5.46 in the followers,
+       4.07 in the tail (doc/review/branches.txt); the idd row.

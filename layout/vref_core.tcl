@@ -1,4 +1,4 @@
-# vref_core: the resistor array, the npn array and the MOS block placed and wired
+# vref_core: the npn array, the resistor array and the MOS block side by side
 # Run from the build folder by `make layout`; coordinates in um.
 
 set here [file dirname [file normalize [info script]]]
@@ -8,15 +8,6 @@ source [file join $here vref_core_mos.tcl]
 proc core_box {layer x1 y1 x2 y2} {
     box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
     paint $layer
-}
-
-# a via of side w centred at (x, y), with its two metals around it
-proc core_via {via lower upper x y w} {
-    set h [expr {$w / 2.0}]
-    set m [expr {$h + 0.1}]
-    core_box $lower [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
-    core_box $upper [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
-    core_box $via [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 proc core_port {net layer x1 y1 x2 y2} {
@@ -30,6 +21,35 @@ proc core_place {cell x y} {
     getcell $cell child 0 0
 }
 
+# A channel net: Metal4 from the left part's edge at y1 to its own column x,
+# Metal3 down or up to y2, Metal4 on to the right part's edge. Every column
+# is taken by one net, so only the Metal4 runs can meet; they are checked.
+proc core_channel {net x y1 y2 left right w1 w2} {
+    set h1 [expr {$w1 / 2.0}]
+    set h2 [expr {$w2 / 2.0}]
+    set h [expr {max(0.3, min($h1, $h2))}]
+    core_box m4 $left [expr {$y1 - $h1}] [expr {$x + $h}] [expr {$y1 + $h1}]
+    core_box m4 [expr {$x - $h}] [expr {$y2 - $h2}] $right [expr {$y2 + $h2}]
+    core_box m3 [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+    set v [expr {$h > 0.3 ? 0.31 : 0.1}]
+    foreach y [list $y1 $y2] {
+        core_box via3 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
+    lappend ::core_runs [list $net $left [expr {$x + $h}] $y1 $h1] [list $net [expr {$x - $h}] $right $y2 $h2]
+}
+
+proc core_check_runs {} {
+    foreach a $::core_runs {
+        foreach b $::core_runs {
+            lassign $a net1 l1 r1 y1 h1
+            lassign $b net2 l2 r2 y2 h2
+            if {$net1 eq $net2} continue
+            if {$r1 + 0.3 < $l2 || $r2 + 0.3 < $l1} continue
+            if {abs($y1 - $y2) < $h1 + $h2 + 0.25} {error "channel: $net1 and $net2 meet at y $y1"}
+        }
+    }
+}
+
 # parts
 drc off
 npn_array
@@ -39,111 +59,126 @@ load vref_core -silent
 box values -1000um -1000um 1000um 1000um
 select area
 delete
+set ::core_runs {}
 
-# The MOS block sits over the resistor array, with a routing channel between
-# the array's port tabs and the block's trim pads. The npn array sits to the
-# left of the resistors, its top level with theirs.
-set res_top 117.9
-set mos_y 147.5
-set npn_x -41.2
-set npn_y 73.31
-core_place vref_core_res 0 0
+# The MOS block sets the height. The resistor array sits left of it and the
+# npn array left of that, each centred on the MOS block, with a routing
+# channel between neighbours.
+lassign $::mos_size mos_w mos_h
+lassign $::res_size res_w res_h
+lassign $::npn_ring npn_left npn_right npn_bottom npn_top
+set npn_h [expr {[lindex [dict get $::npn_buses ptat] 3] - [lindex [dict get $::npn_buses vbe1] 2]}]
+
+set npn_x [expr {-$npn_left + 0.5}]
+set npn_y [expr {($mos_h - $npn_h) / 2.0 - [lindex [dict get $::npn_buses vbe1] 2]}]
+set channel_l [expr {$npn_x + $npn_right + 0.5}]
+set res_x [expr {$channel_l + 3.0}]
+set res_y [expr {($mos_h - $res_h) / 2.0}]
+set channel_r [expr {$res_x + $res_w}]
+set mos_x [expr {$channel_r + 12.5}]
+
 core_place vref_core_npn $npn_x $npn_y
-core_place vref_core_mos 0 $mos_y
+core_place vref_core_res $res_x $res_y
+core_place vref_core_mos $mos_x 0
+puts [format "core: npn at %.2f %.2f, res at %.2f %.2f, mos at %.2f 0" $npn_x $npn_y $res_x $res_y $mos_x]
 
-# Channel tracks are Metal3, one a net. Connections from below (resistor tabs,
-# npn buses) rise on Metal4; connections from above (MOS trim pads) drop on
-# Metal2, so the two sides never cross on one layer.
-set nets {t0 t1 t2 t3 t4 n0 n1 n2 n3 n4 vb vref ptat vbe1}
-set track [dict create]
-foreach net $nets k [lsearch -all $nets *] {
-    dict set track $net [expr {119.5 + 2.0 * $k}]
+# npn buses out on Metal2 into the left channel, then up or down to the
+# resistor array's straps
+foreach net {ptat vbe1} column {1.0 2.2} {
+    lassign [dict get $::npn_buses $net] bx1 bx2 by1 by2
+    set x [expr {$channel_l + $column}]
+    set by [expr {$npn_y + ($by1 + $by2) / 2.0}]
+    core_box m2 [expr {$npn_x + $bx2 - 0.2}] [expr {$npn_y + $by1}] [expr {$x + 0.3}] [expr {$npn_y + $by2}]
+    core_box via2 [expr {$x - 0.1}] [expr {$by - 0.1}] [expr {$x + 0.1}] [expr {$by + 0.1}]
+    lassign [dict get $::res_straps $net] side ry width
+    set ry [expr {$res_y + $ry}]
+    core_box m3 [expr {$x - 0.3}] [expr {min($by, $ry) - 0.3}] [expr {$x + 0.3}] [expr {max($by, $ry) + 0.3}]
+    core_box via3 [expr {$x - 0.1}] [expr {$ry - 0.1}] [expr {$x + 0.1}] [expr {$ry + 0.1}]
+    core_box m4 [expr {$x - 0.3}] [expr {$ry - $width / 2.0}] [expr {$res_x + 0.5}] [expr {$ry + $width / 2.0}]
+    dict set ::core_labels $net [list $x [expr {($by + $ry) / 2.0}]]
 }
 
-# resistor tabs (centre x) and MOS pads (centre x)
-set tab [dict create vref 29.4 vb 34.2 vbe1 40.6 n1 45.4 n3 50.2 n4 55.0 ptat 61.4 n2 80.6 n0 85.4]
-set pad [dict create n4 82.2 t4 83.8 n3 86.98 t3 88.68 n2 91.86 t2 93.56 n1 97.62 t1 99.32 n0 105.14 t0 106.84]
+# ground: the npn array's right strap to the resistor ring on Metal2
+set gy [expr {$res_y + $res_h / 2.0}]
+core_box m2 [expr {$npn_x + $npn_right - 0.5}] [expr {$gy - 0.5}] [expr {$res_x + 0.5}] [expr {$gy + 0.5}]
 
-# track ends: the leftmost and rightmost point that each track must reach
-set left [dict create vbe1 -20.0 ptat -34.0 vref -2.0 vb 34.2]
-set right [dict create vb 128.5 t0 131.0 t1 131.0 t2 131.0 t3 131.0 t4 131.0]
-dict for {net x} $tab {
-    if {![dict exists $left $net] || $x < [dict get $left $net]} {dict set left $net $x}
-    if {![dict exists $right $net] || $x > [dict get $right $net]} {dict set right $net $x}
-}
-dict for {net x} $pad {
-    if {![dict exists $left $net] || $x < [dict get $left $net]} {dict set left $net $x}
-    if {![dict exists $right $net] || $x > [dict get $right $net]} {dict set right $net $x}
-}
-foreach net $nets {
-    set y [dict get $track $net]
-    core_box m3 [expr {[dict get $left $net] - 0.5}] [expr {$y - 0.5}] [expr {[dict get $right $net] + 0.5}] [expr {$y + 0.5}]
-}
-
-# resistor tabs up on Metal4
-dict for {net x} $tab {
-    set y [dict get $track $net]
-    core_via via3 m3 m4 $x 116.9 0.8
-    core_box m4 [expr {$x - 0.5}] 116.4 [expr {$x + 0.5}] [expr {$y + 0.5}]
-    core_via via3 m3 m4 $x $y 0.8
+# right channel: resistor straps to the MOS block's ports and switch nodes
+set ends [dict create]
+foreach net {vref vb vbe1 n4 n3 n2 n1 n0} {
+    lassign [dict get $::res_straps $net] side ry width
+    set ry [expr {$res_y + $ry}]
+    if {[dict exists $::mos_pins $net]} {
+        set my [lindex [dict get $::mos_pins $net] 1]
+        set mos_width 1.0
+    } else {
+        set my [lindex [dict get $::mos_ports $net] 1]
+        set mos_width 0.3
+    }
+    dict set ends $net [list $ry $my $width $mos_width]
 }
 
-# MOS trim pads down on Metal2, wide for the switches' on-resistance
-dict for {net x} $pad {
-    set y [dict get $track $net]
-    core_box m2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$mos_y + 0.9}]
-    core_via via2 m2 m3 $x $y 0.8
+# A net whose run on the MOS side lies level with another's run on the
+# resistor side takes a column to the right of it: columns fill from the
+# left with a net that no remaining net has to stand left of.
+set order {}
+set left_over [dict keys $ends]
+while {[llength $left_over]} {
+    set found ""
+    foreach a $left_over {
+        lassign [dict get $ends $a] - my_a - w_a
+        set free 1
+        foreach b $left_over {
+            if {$b eq $a} continue
+            lassign [dict get $ends $b] ry_b - w_b
+            if {abs($my_a - $ry_b) < ($w_a + $w_b) / 2.0 + 0.25} {set free 0; break}
+        }
+        if {$free} {set found $a; break}
+    }
+    if {$found eq ""} {error "channel: no order for $left_over"}
+    lappend order $found
+    set left_over [lsearch -all -inline -not -exact $left_over $found]
 }
 
-# npn buses: extend past the array's edge, then up on Metal4
-set ptat_x -34.0
-set ptat_bus [expr {$npn_y + 42.59}]
-core_box m2 [expr {$ptat_x - 0.5}] [expr {$ptat_bus - 0.5}] [expr {$ptat_x + 0.5}] [expr {$ptat_bus + 1.6}]
-core_via via2 m2 m3 $ptat_x [expr {$ptat_bus + 1.0}] 0.8
-core_via via3 m3 m4 $ptat_x [expr {$ptat_bus + 1.0}] 0.8
-core_box m4 [expr {$ptat_x - 0.5}] [expr {$ptat_bus + 0.5}] [expr {$ptat_x + 0.5}] [expr {[dict get $track ptat] + 0.5}]
-core_via via3 m3 m4 $ptat_x [dict get $track ptat] 0.8
-
-set vbe1_x -20.0
-set vbe1_bus [expr {$npn_y - 4.88}]
-core_box m2 [expr {$vbe1_x - 0.5}] [expr {$vbe1_bus - 1.6}] [expr {$vbe1_x + 0.5}] [expr {$vbe1_bus + 0.5}]
-core_via via2 m2 m3 $vbe1_x [expr {$vbe1_bus - 1.0}] 0.8
-core_via via3 m3 m4 $vbe1_x [expr {$vbe1_bus - 1.0}] 0.8
-core_box m4 [expr {$vbe1_x - 0.5}] [expr {$vbe1_bus - 1.5}] [expr {$vbe1_x + 0.5}] [expr {[dict get $track vbe1] + 0.5}]
-core_via via3 m3 m4 $vbe1_x [dict get $track vbe1] 0.8
-
-# MOS side ports: up on Metal4 beside the block, then in on Metal3
-foreach {net x port_y edge} {vref -2.0 43.3 0.5 vbe1 -4.0 41.7 0.5 vb 128.5 42.5 126.0} {
-    set y [expr {$mos_y + $port_y}]
-    set ty [dict get $track $net]
-    core_via via3 m3 m4 $x $ty 0.8
-    core_box m4 [expr {$x - 0.5}] [expr {$ty - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
-    core_via via3 m3 m4 $x $y 0.8
-    core_box m3 [expr {min($x, $edge) - 0.3}] [expr {$y - 0.3}] [expr {max($x, $edge) + 0.3}] [expr {$y + 0.3}]
+set column [expr {$channel_r + 1.0}]
+foreach net $order {
+    lassign [dict get $ends $net] ry my width mos_width
+    if {[dict exists $::mos_pins $net]} {
+        set right [expr {$mos_x + 0.5}]
+    } else {
+        set right [expr {$mos_x + 0.6}]
+        core_box via3 [expr {$mos_x + 0.2}] [expr {$my - 0.1}] [expr {$mos_x + 0.4}] [expr {$my + 0.1}]
+        core_box m3 [expr {$mos_x}] [expr {$my - 0.15}] [expr {$mos_x + 0.6}] [expr {$my + 0.15}]
+    }
+    core_channel $net $column $ry $my [expr {$res_x + $res_w - 0.5}] $right $width $mos_width
+    dict set ::core_labels $net [list $column [expr {($ry + $my) / 2.0}]]
+    set column [expr {$column + 1.4}]
 }
+core_check_runs
 
-# ground: npn straps and the MOS block's strap to the resistor array's ring
-core_box m2 -4.0 90.0 1.0 91.0
-core_box m2 1.0 116.9 2.0 [expr {$mos_y + 2.0}]
-core_via via2 m2 m3 1.5 [expr {$mos_y + 1.5}] 0.8
+# ground: the resistor ring to the MOS block's rail on Metal2
+set rail [lindex [dict get $::mos_ports vss] 1]
+core_box m2 [expr {$res_x + $res_w - 1.0}] [expr {$rail - 0.4}] [expr {$mos_x + 0.5}] [expr {$rail + 0.4}]
+core_box via2 [expr {$mos_x + 0.2}] [expr {$rail - 0.1}] [expr {$mos_x + 0.4}] [expr {$rail + 0.1}]
+if {$rail < $res_y} {
+    core_box m2 [expr {$res_x + $res_w - 1.0}] [expr {$rail - 0.4}] [expr {$res_x + $res_w}] [expr {$res_y + 1.0}]
+}
 
 # ports
-core_port vss m2 0.0 60.0 1.0 61.0
-core_port vdda m3 -3.0 [expr {$mos_y + 58.4}] 1.0 [expr {$mos_y + 59.4}]
-core_port vg m3 -7.0 [expr {$mos_y + 55.7}] 0.5 [expr {$mos_y + 56.7}]
-core_port vamp m3 -7.0 [expr {$mos_y + 8.1}] 0.5 [expr {$mos_y + 9.1}]
-core_port vcas m3 126.0 [expr {$mos_y + 45.5}] 131.0 [expr {$mos_y + 46.5}]
-core_port iref m3 126.0 [expr {$mos_y + 43.6}] 131.0 [expr {$mos_y + 44.6}]
+core_port vss m2 [expr {$res_x}] [expr {$gy + 2.0}] [expr {$res_x + 1.0}] [expr {$gy + 3.0}]
+foreach net {vdda vg vamp vcas iref} {
+    set y [lindex [dict get $::mos_ports $net] 1]
+    core_port $net m3 [expr {$mos_x + $mos_w - 0.6}] [expr {$y - 0.15}] [expr {$mos_x + $mos_w}] [expr {$y + 0.15}]
+}
 foreach net {t0 t1 t2 t3 t4} {
-    set y [dict get $track $net]
-    core_port $net m3 130.0 [expr {$y - 0.5}] 131.0 [expr {$y + 0.5}]
+    lassign [dict get $::mos_pins $net] x y
+    set x [expr {$mos_x + $x}]
+    core_box via2 [expr {$x - 0.1}] 0.2 [expr {$x + 0.1}] 0.4
+    core_port $net m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
 }
-foreach net {vbe1 ptat vref} {
-    set x [dict get $left $net]
-    set y [dict get $track $net]
-    core_port $net m3 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+foreach net {vbe1 ptat vref vb} {
+    lassign [dict get $::core_labels $net] x y
+    core_port $net m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
-core_port vb m3 128.0 [expr {[dict get $track vb] - 0.5}] 129.0 [expr {[dict get $track vb] + 0.5}]
 
 select top cell
 puts "vref_core: [box values]"

@@ -2,13 +2,22 @@
 
 # npn array, top row first: a Q1 (vbe1), b Q2 (ptat), d dummy
 set npn_pattern {
-    {d d d d d d d}
-    {d b b b b b d}
-    {d b b d b b d}
-    {d b a d a b d}
-    {d b b d b b d}
-    {d b b b b b d}
-    {d d d d d d d}
+    {d d d d d d d d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b a a b b d}
+    {d b b a a b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d b b b b b b d}
+    {d d d d d d d d}
 }
 
 # Neighbouring kit cells share their substrate rings, so the pitch is the
@@ -141,6 +150,11 @@ proc npn_array {} {
     npn_rect m2 [expr {[lindex $ptat_x 0] - 0.5}] $bus_top [expr {[lindex $ptat_x end] + 0.5}] [expr {$bus_top + 1.0}]
     npn_rect m2 [expr {[lindex $vbe1_x 0] - 0.5}] [expr {$bus_bottom - 1.0}] [expr {[lindex $vbe1_x end] + 0.5}] $bus_bottom
 
+    set ::npn_buses [dict create \
+        ptat [list [expr {[lindex $ptat_x 0] - 0.5}] [expr {[lindex $ptat_x end] + 0.5}] $bus_top [expr {$bus_top + 1.0}]] \
+        vbe1 [list [expr {[lindex $vbe1_x 0] - 0.5}] [expr {[lindex $vbe1_x end] + 0.5}] [expr {$bus_bottom - 1.0}] $bus_bottom]]
+    set ::npn_ring [list $left $right $bottom $top]
+
     # ports at the cell edge
     set mid [expr {($cols - 1) * $px / 2.0}]
     npn_label ptat m2 [expr {$mid - 0.5}] $bus_top [expr {$mid + 0.5}] [expr {$bus_top + 1.0}]
@@ -171,21 +185,20 @@ proc npn_array {} {
 }
 
 # resistor array, top row first, one rppd unit per character
-#   1 R1, 2 R2, 3 R3, 4 R4 main string, p q r R4 fixed piece
+#   1 R1, 2 R2, 3 R3, 4 R4
 #   A B C trim S4, D E F S3, G H I S2, J K L S1, M N O S0, . dummy
 # Letters of one segment are its three parallel strings.
 set res_pattern {
-    ...333333333333333333331111111111111.111111111111133333333333333333333...
-    .333333AAAAAAAACCCC44444444444444444244444444444444444CCCCBBBBBBBB333333.
-    .2222222222DDDDDDDDFFFFGGGGIIpprLJJNMOKKLrqqIIHHHHFFFFEEEEEEEE2222222222.
-    .333333BBBBBBBBCCCC44444444444444444244444444444444444CCCCAAAAAAAA333333.
-    ...3333333333333333333311111111111114111111111111133333333333333333333...
+    ...333333333333333333333111111111111131111111111111333333333333333333333...
+    ..33333AAAAAAAACCCC4444444444444444442444444444444444444CCCCBBBBBBBB33333..
+    .222222222222DDDDDDDDFFFFGGGGIIJJL1MN2..OLKKIIHHHHFFFFEEEEEEEE222222222222.
+    .333333BBBBBBBBCCCC4444444444444444442444444444444444444CCCCAAAAAAAA333333.
+    ...3333333333333333333331111111111.1111111111111111333333333333333333333...
 }
 
 # strings and their end nodes
 set res_strings {
-    1 vbe1 vss   2 vb ptat   3 vb vss   4 vref r4d
-    p r4d n4     q r4d n4    r r4d n4
+    1 vbe1 vss   2 vb ptat   3 vb vss   4 vref n4
     A n4 n3      B n4 n3     C n4 n3
     D n3 n2      E n3 n2     F n3 n2
     G n2 n1      H n2 n1     I n2 n1
@@ -195,15 +208,23 @@ set res_strings {
 
 # resistors for the centroid table
 set res_groups {
-    R1 1  R2 2  R3 3  R4 4pqr  R4_main 4  R4_fixed pqr
+    R1 1  R2 2  R3 3  R4 4
     S4 ABC  S3 DEF  S2 GHI  S1 JKL  S0 MNO
 }
 
 set res_ports {vbe1 vb ptat vref n4 n3 n2 n1 n0}
 
-# unit rppd w 1 l 13.5: poly ends 7.18 from its centre, head metal widened to 7.45
+# the edge each port leaves by: ptat to the npn array on the left, vbe1 to
+# both sides, the rest to the MOS block on the right
+set res_exits {vbe1 both ptat left vb right vref right n4 right n3 right n2 right n1 right n0 right}
+
+# unit rppd w 1 l 10.8: contact from 5.60 to 5.76 and poly end at 5.83 from
+# its centre, head metal widened to 6.10
+set res_length 10.8
 set res_pitch 1.6
-set res_half 7.45
+set res_half [expr {$res_length / 2.0 + 0.7}]
+set res_strap [expr {$res_length / 2.0 + 0.2}]
+set res_head [expr {$res_length / 2.0 + 0.42}]
 set res_track 0.8
 set res_stub 0.29
 
@@ -299,12 +320,12 @@ proc res_unit {} {
     select top cell
     delete
     box values 0 0 0 0
-    sg13g2::rppd_draw {w 1.0 l 13.5 m 1 nx 1 guard 0 bar 0 snake 0 dummy 0}
+    sg13g2::rppd_draw [list w 1.0 l $::res_length m 1 nx 1 guard 0 bar 0 snake 0 dummy 0]
     save vref_core_res_unit
 }
 
 proc res_array {} {
-    global res_pattern res_groups res_ports res_pitch res_half res_track res_stub
+    global res_pattern res_groups res_ports res_exits res_pitch res_half res_strap res_head res_track res_stub
     res_unit
     load vref_core_res
     select top cell
@@ -407,7 +428,7 @@ proc res_array {} {
         set y [expr {$y + 2 * $res_half}]
     }
     set y [expr {$y + [dict get $heights 0]}]
-    set top_inner [expr {$y + 1.6}]
+    set top_inner [expr {$y + 1.0}]
     set height [expr {$top_inner + $ring}]
     set tops [dict create 0 $y]
     for {set row 0} {$row < $rows} {incr row} {
@@ -430,9 +451,9 @@ proc res_array {} {
         set xa [expr {$x0 + min($a, $b) * $pitch - 0.48}]
         set xb [expr {$x0 + max($a, $b) * $pitch + 0.48}]
         if {$side eq "top"} {
-            res_rect m1 $xa [expr {$yc + 6.95}] $xb [expr {$yc + $res_half}]
+            res_rect m1 $xa [expr {$yc + $res_strap}] $xb [expr {$yc + $res_half}]
         } else {
-            res_rect m1 $xa [expr {$yc - $res_half}] $xb [expr {$yc - 6.95}]
+            res_rect m1 $xa [expr {$yc - $res_half}] $xb [expr {$yc - $res_strap}]
         }
     }
 
@@ -470,15 +491,15 @@ proc res_array {} {
             if {$side eq "top"} {
                 set row $channel
                 set yc [dict get $centre $row]
-                set head [expr {$yc + 7.17}]
-                res_rect m1 [expr {$xc - 0.48}] [expr {$yc + 6.95}] [expr {$xc + 0.48}] [expr {$yc + $res_half}]
+                set head [expr {$yc + $res_head}]
+                res_rect m1 [expr {$xc - 0.48}] [expr {$yc + $res_strap}] [expr {$xc + 0.48}] [expr {$yc + $res_half}]
                 set xs [expr {$xc + $res_stub}]
                 set hv [list $head [expr {$head + 0.26}]]
             } else {
                 set row [expr {$channel - 1}]
                 set yc [dict get $centre $row]
-                set head [expr {$yc - 7.17}]
-                res_rect m1 [expr {$xc - 0.48}] [expr {$yc - $res_half}] [expr {$xc + 0.48}] [expr {$yc - 6.95}]
+                set head [expr {$yc - $res_head}]
+                res_rect m1 [expr {$xc - 0.48}] [expr {$yc - $res_half}] [expr {$xc + 0.48}] [expr {$yc - $res_strap}]
                 set xs [expr {$xc - $res_stub}]
                 set hv [list [expr {$head - 0.26}] $head]
             }
@@ -504,7 +525,8 @@ proc res_array {} {
         }
     }
 
-    # global lines, ports up to a Metal3 tab at the top edge
+    # global lines
+    set spans {}
     dict for {net xs} $lines {
         set ys {}
         dict for {channel nets} $tracks {
@@ -512,8 +534,6 @@ proc res_array {} {
                 lappend ys [res_track_y $tops $channel [lindex [dict get $nets $net] 0]]
             }
         }
-        set port [expr {[lsearch $res_ports $net] >= 0}]
-        if {$port} {lappend ys [expr {$top_inner - 1.0}]}
         foreach x $xs {
             foreach ty $ys {
                 res_rect via2 [expr {$x - 0.13}] [expr {$ty - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.13}]
@@ -521,15 +541,43 @@ proc res_array {} {
             res_rect m2 [expr {$x - 0.14}] [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] \
                         [expr {$x + 0.14}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
         }
-        if {$port} {
-            set xa [expr {[lindex $xs 0] - 0.5}]
-            set xb [expr {[lindex $xs end] + 0.5}]
-            res_rect m3 $xa [expr {$top_inner - 1.3}] $xb $height
-            set xm [expr {($xa + $xb) / 2.0}]
-            box values [expr {$xm - 0.5}] [expr {$height - 1.0}] [expr {$xm + 0.5}] $height
-            label $net FreeSans 0.5 0 0 0 c m3
-            port make
+        dict set spans $net $ys
+    }
+
+    # Ports leave on Metal4 straps to the side edges, each at a slot of its own
+    # over a row's bodies (no Metal3 there), in the row nearest its lines.
+    set ::res_straps [dict create]
+    set taken {}
+    foreach {net side} $res_exits {
+        set xs [dict get $lines $net]
+        set ys [dict get $spans $net]
+        set mean [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+        set best ""
+        for {set row 0} {$row < $rows} {incr row} {
+            foreach offset {-4.2 -2.8 -1.4 0.0 1.4 2.8 4.2} {
+                set y [expr {[dict get $centre $row] + $offset}]
+                if {[lsearch $taken $y] >= 0} continue
+                if {$best eq "" || abs($y - $mean) < abs($best - $mean)} {set best $y}
+            }
         }
+        set y $best
+        lappend taken $y
+        set half [expr {[string match n? $net] ? 0.5 : 0.3}]
+        foreach x $xs {
+            res_rect m2 [expr {$x - 0.14}] [expr {min($y - 0.3, [tcl::mathfunc::min {*}$ys])}] \
+                        [expr {$x + 0.14}] [expr {max($y + 0.3, [tcl::mathfunc::max {*}$ys])}]
+            res_rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            res_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+            res_rect via3 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        }
+        set xa [expr {$side eq "right" ? [lindex $xs 0] - 0.3 : 0}]
+        set xb [expr {$side eq "left" ? [lindex $xs end] + 0.3 : $width}]
+        res_rect m4 $xa [expr {$y - $half}] $xb [expr {$y + $half}]
+        set xl [expr {$side eq "left" ? 0 : $width - 1.0}]
+        box values $xl [expr {$y - $half}] [expr {$xl + 1.0}] [expr {$y + $half}]
+        label $net FreeSans 0.5 0 0 0 c m4
+        port make
+        dict set ::res_straps $net [list $side $y [expr {2 * $half}]]
     }
 
     # substrate ring, vss on Metal1 and Metal2
@@ -566,6 +614,7 @@ proc res_array {} {
     }
     puts [format "res tracks %s lines %d" [dict values $count] [dict size $lines]]
 
+    set ::res_size [list $width $height]
     select top cell
     puts "res bbox [box values]"
     save vref_core_res

@@ -30,39 +30,39 @@ module vref(vdda, vss, vddd, vref, iref, atest,
     parameter real vdd_nom = 3.3 from (0:inf);
 
     // VBE1 = vg0 - (vg0 - vbe0) T/T0 - eta VT ln(T/T0)
-    parameter real vg0 = 0.98186;
-    parameter real vbe0 = 0.66580 from (0:inf);
-    parameter real eta = 3.0756;
+    parameter real vg0 = 0.98052;
+    parameter real vbe0 = 0.65271 from (0:inf);
+    parameter real eta = 3.1137;
 
     // dVBE = VT ln(neff), ln(neff) = ln(neff0) + neff_tc (T/T0 - 1)
-    parameter real neff0 = 21.469 from (1:inf);
-    parameter real neff_tc = 0.15490;
+    parameter real neff0 = 42.871 from (1:inf);
+    parameter real neff_tc = 0.21879;
 
     // amplifier input offset, vb less vbe1
-    parameter real vos0 = -0.19081e-3;
-    parameter real vos_tc = -0.28571e-6;
-    parameter real vos_vdd = 89.47e-6;
+    parameter real vos0 = -0.0003371;
+    parameter real vos_tc = -3.5547e-07;
+    parameter real vos_vdd = 8.2963e-05;
 
     // rppd unit (14 squares and two contact heads)
-    parameter real ru0 = 3538.4 from (0:inf);
-    parameter real ru_tc1 = 147.84e-6;
-    parameter real ru_tc2 = 0.39209e-6;
+    parameter real ru0 = 2844.7 from (0:inf);
+    parameter real ru_tc1 = 0.00014244;
+    parameter real ru_tc2 = 3.9016e-07;
 
     // trim switch on-resistance from bit 0, gate at vdda
-    parameter real ron0 = 19.403 from [0:inf);
-    parameter real ron1 = 38.806 from [0:inf);
-    parameter real ron2 = 77.612 from [0:inf);
-    parameter real ron3 = 155.22 from [0:inf);
-    parameter real ron4 = 314.33 from [0:inf);
-    parameter real ron_tc1 = 3.4970e-3;
-    parameter real ron_tc2 = 3.7899e-6;
-    parameter real ron_vdd1 = -0.14791;
-    parameter real ron_vdd2 = 0.12544;
+    parameter real ron0 = 15.476 from [0:inf);
+    parameter real ron1 = 30.952 from [0:inf);
+    parameter real ron2 = 61.904 from [0:inf);
+    parameter real ron3 = 123.81 from [0:inf);
+    parameter real ron4 = 250.32 from [0:inf);
+    parameter real ron_tc1 = 0.0034859;
+    parameter real ron_tc2 = 3.7998e-06;
+    parameter real ron_vdd1 = -0.14825;
+    parameter real ron_vdd2 = 0.12603;
 
     // resistor strings in units of cells/vref_core.spice
-    parameter real r2_units = 22 from (0:inf);
-    parameter real r3_units = 104 from (0:inf);
-    parameter real r4_units = 209.0 / 3.0 from (0:inf);
+    parameter real r2_units = 27 from (0:inf);
+    parameter real r3_units = 107 from (0:inf);
+    parameter real r4_units = 72 from (0:inf);
     parameter real lsb_units = 1.0 / 3.0 from (0:inf);
 
     // Vref branch current over the summed branch current, times R4's error
@@ -71,8 +71,8 @@ module vref(vdda, vss, vddd, vref, iref, atest,
     parameter real out_ratio = 1.0 from (0:inf);
 
     // test buffer: atest = input + buf_offset + buf_slope (input - 0.75 V)
-    parameter real buf_offset = 18.4e-6;
-    parameter real buf_slope = -17.4e-6;
+    parameter real buf_offset = 1.8272e-05;
+    parameter real buf_slope = -1.7609e-05;
     parameter real buf_rout = 10.0 from (0:inf);
 
     // vddd detector threshold (vref_vdet)
@@ -81,6 +81,8 @@ module vref(vdda, vss, vddd, vref, iref, atest,
     // Shape of the fall of iref as its pin nears vdda. It is not fitted: within
     // the stated compliance (vdda less 1.2 V) iref is exact, and the fall keeps
     // an open iref pin solvable.
+    // iref mirror: four fingers of the tops' five
+    parameter real iref_ratio = 0.8 from (0:inf);
     parameter real iref_vsat = 0.2 from (0:inf);
 
     real t, t0, vt, dt, dv, ratio;
@@ -131,7 +133,7 @@ module vref(vdda, vss, vddd, vref, iref, atest,
         vout = out_ratio * r4 * current;
 
         V(vref, vss) <+ vout;
-        iout = current * tanh(max(V(vdda, iref), 0.0) / iref_vsat);
+        iout = iref_ratio * current * tanh(max(V(vdda, iref), 0.0) / iref_vsat);
         I(vdda, iref) <+ iout;
 
         // test path: the mux passes one node, or holds the buffer input at ground

@@ -356,7 +356,7 @@ def test_model_counts_follow_the_netlist():
 
     assert resistance(units, "vb", "ptat") == pytest.approx(default("r2_units"), abs=1e-9)
     assert resistance(units, "vb", "vss") == pytest.approx(default("r3_units"), abs=1e-9)
-    assert resistance(units, "vbe1", "vss") == pytest.approx(default("r3_units") / 2, abs=1e-9)
+    assert abs(resistance(units, "vbe1", "vss") - default("r3_units") / 2) <= 0.5 + 1e-9
     assert resistance(units, "vref", "n4") == pytest.approx(default("r4_units"), abs=1e-9)
     for bit in range(5):
         upper = f"n{bit}"
@@ -366,9 +366,9 @@ def test_model_counts_follow_the_netlist():
 
 def test_schematic_devices_of_the_core():
     unit, switches = blocks.schematic_devices(ROOT / "cells" / "vref_core.spice")
-    assert unit == "w=1u l=13.5u"
-    assert [sizes for _, sizes in switches] == ["w=80u l=0.5u ng=8", "w=40u l=0.5u ng=4", "w=20u l=0.5u ng=2",
-                                                "w=10u l=0.5u", "w=5u l=0.5u"]
+    assert unit == "w=1u l=10.8u"
+    assert [sizes for _, sizes in switches] == ["w=100u l=0.5u ng=8", "w=50u l=0.5u ng=4", "w=25u l=0.5u ng=2",
+                                                "w=12.5u l=0.5u", "w=6.25u l=0.5u"]
 
 
 def test_schematic_without_a_switch_is_refused(tmp_path):
@@ -414,7 +414,7 @@ def simulate(folder, parameters, code=16, vddd=1.2, temp=27.0, selects=(), name=
 def by_hand(code, temp=27.0, vbe0=0.66):
     """Vref of the model's equations with no offset and no switch resistance."""
     thermal = model_fit.thermal_voltage(temp)
-    return (209 + code) / 3 * (vbe0 / 104 + thermal * math.log(20.0) / 22)
+    return (216 + code) / 3 * (vbe0 / 107 + thermal * math.log(20.0) / 27)
 
 
 @needs_tools
@@ -422,7 +422,7 @@ def by_hand(code, temp=27.0, vbe0=0.66):
 def test_model_follows_the_trim_law(compiled, code):
     values = simulate(compiled, HAND, code=code, name=f"code{code}")
     assert values["v(vref)"] == pytest.approx(by_hand(code), rel=1e-6)
-    assert values["i(viref)"] == pytest.approx(by_hand(code) / ((209 + code) / 3 * 3500.0), rel=1e-5)
+    assert values["i(viref)"] == pytest.approx(0.8 * by_hand(code) / ((216 + code) / 3 * 3500.0), rel=1e-5)
 
 
 @needs_tools
@@ -448,7 +448,7 @@ def test_model_switch_resistance_goes_with_its_bit(compiled):
     # bit 0 low leaves ron0 in R4, bit 0 high inserts the segment instead
     low = simulate(compiled, HAND | {"ron0": 350.0}, code=16, name="ron_low")
     high = simulate(compiled, HAND | {"ron0": 350.0}, code=17, name="ron_high")
-    unit = by_hand(16) / 75
+    unit = by_hand(16) / (232 / 3)
     assert low["v(vref)"] == pytest.approx(by_hand(16) + unit * 0.1, rel=1e-6)
     assert high["v(vref)"] == pytest.approx(by_hand(17), rel=1e-6)
 
@@ -458,7 +458,7 @@ def test_model_offset_and_temperature(compiled):
     # an offset reaches Vref through R4/R3 + R4/R2; at 127 C VBE1 follows the form
     base = simulate(compiled, HAND, name="base")
     offset = simulate(compiled, HAND | {"vos0": 1e-3}, name="offset")
-    assert offset["v(vref)"] - base["v(vref)"] == pytest.approx(1e-3 * 75 * (1 / 104 + 1 / 22), rel=1e-6)
+    assert offset["v(vref)"] - base["v(vref)"] == pytest.approx(1e-3 * 232 / 3 * (1 / 107 + 1 / 27), rel=1e-6)
     hot = simulate(compiled, HAND | {"vg0": 1.17, "eta": 3.5}, temp=127.0, name="hot")
     vbe1 = float(vbe(1.17, 0.66, 3.5, [127.0])[0])
     assert hot["v(vref)"] == pytest.approx(by_hand(16, temp=127.0, vbe0=vbe1), rel=1e-6)
@@ -470,9 +470,9 @@ def test_devices_deck_sweeps_temperature_then_supply():
     text, names = blocks.devices_deck("/h.spice", ROOT / "cells" / "vref_core.spice", TEMPS, SUPPLIES)
     lines = text.split("\n")
     assert names == ["ru", "ron0", "ron1", "ron2", "ron3", "ron4"]
-    assert lines[1] == ".include /h.spice" and "XRU unit 0 0 rppd w=1u l=13.5u" in lines
-    assert "XN0 s0 vdda 0 0 sg13_hv_nmos w=80u l=0.5u ng=8" in lines
-    assert "XN4 s4 vdda 0 0 sg13_hv_nmos w=5u l=0.5u" in lines
+    assert lines[1] == ".include /h.spice" and "XRU unit 0 0 rppd w=1u l=10.8u" in lines
+    assert "XN0 s0 vdda 0 0 sg13_hv_nmos w=100u l=0.5u ng=8" in lines
+    assert "XN4 s4 vdda 0 0 sg13_hv_nmos w=6.25u l=0.5u" in lines
     order = [lines.index(line) for line in ("dc temp -40 125 5", "option temp=27", "dc vdev 2.5 3.6 0.1")]
     assert order == sorted(order)
 

@@ -21,7 +21,7 @@ let r2_mv = (v(vb) - v(ptat)) * 1000
 let half = top / 2
 meas dc i_3mv find ib when restore_mv=3 cross=1
 meas dc i_release find ib when v(xstart.kick)=$&half fall=1
-meas dc i_nominal find ib when restore_mv=0 fall=1
+meas dc i_nominal find ib when restore_mv=0 fall=last
 meas dc r2_release find r2_mv when v(xstart.kick)=$&half fall=1
 let band_pct = i_3mv / i_nominal * 100
 let release_pct = i_release / i_nominal * 100

@@ -2,10 +2,12 @@
 
 A command bench of the review configuration: the whole macro settles from a
 supply ramp with the test buffer on and Vref selected, and the margin of each
-MOS device of those blocks is printed, worst first.
+MOS device of those blocks is printed, worst first. The amplifier's pair and
+followers carry the dose bench's threshold shift at its largest dose.
 
 Two kinds of device are listed apart and left out of the worst margin, since
-they work in the linear region by design: switches (gate on en or en_b) and
+they work in the linear region by design: switches (gate on en, en_b or a trim
+line) and
 devices used as capacitors (drain on source); and the inner sections of a
 series stack (one long gate split into sections of at most 10 um, sharing a
 gate), whose margin is that of the stack's drain-end section.
@@ -17,13 +19,15 @@ from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import dose  # noqa: E402
 from vref import spice  # noqa: E402
 
 BLOCKS = {"vref_core": "xtop.xcore", "vref_buffer": "xtop.xbuf"}
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_hv_[np]mos)\b", re.I)
-SWITCH_GATES = {"en", "en_b"}
+SWITCH_GATES = {"en", "en_b", "t0", "t1", "t2", "t3", "t4"}
 
 
 def devices(netlist, cell):
@@ -62,6 +66,11 @@ def main():
         for name, kind, role in devices(netlist, cell):
             probes.append(f"{path}.{name}.n{kind}")
             roles[probes[-1]] = role
+    top_dose = dose.DOSES_KRAD[-1]
+    shifts = dose.alter_lines(dose.find_devices(netlist.read_text()),
+                              {role: dose.shift_mv(top_dose) for role in dose.ROLES})
+    print(f"pair and followers at the dose bench's {top_dose} krad: |Vth| up {dose.shift_mv(top_dose):g} mV",
+          file=sys.stderr)
     saves = " ".join(f"@n.{probe}[vds] @n.{probe}[vdss]" for probe in probes)
     deck = "\n".join([
         "headroom review, whole macro from a ramp, buffer on, Vref selected",
@@ -77,6 +86,7 @@ def main():
         "Vsel_ptat sel_ptat_s 0 0", "Vbuf_en buf_en_s 0 {vddd}",
         ".option reltol=1e-4 rshunt=1e12 method=gear",
         ".control",
+        *shifts,
         f"save {saves}",
         "tran 0.2u 200u 0 0.02u",
         "set wr_singlescale",

@@ -178,7 +178,11 @@ def extracted_names(cells):
     if free:
         raise RuntimeError(f"{cells}: no extracted device for {', '.join(target['name'] for target in free)}")
 
-    strings = resistor_strings([device for device in extracted if device["model"] == "rppd"], cells)
+    # a unit with both heads on one net carries no current: a dummy of the array
+    shorted = [device for device in extracted if device["model"] == "rppd" and device["nets"][0] == device["nets"][1]]
+    strings = resistor_strings([device for device in extracted if device["model"] == "rppd" and device not in shorted],
+                               cells)
+    names.update({device["name"]: "shorted dummies" for device in shorted})
     return names, strings
 
 

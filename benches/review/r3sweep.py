@@ -58,7 +58,7 @@ def main():
     runs = {}
     for count in (r3 - 2, r3, r3 + 2):
         folder = variant(count, r2)
-        runs[count] = subprocess.Popen(["signoff", "sim", "signoff/vref.toml", "tc", "--corner", "tt"],
+        runs[count] = subprocess.Popen(["signoff", "sim", "signoff/vref.toml", "tc", "--corner", "tt", "--schematic", "-j", "1"],
                                        cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     print(f"R2 = {r2} units; tc bench at tt")
     print(f"{'R3 units':>8} {'R3/R2':>6} {'code':>5} {'vref27 mV':>10} {'tc ppm/C':>9}")

@@ -3,15 +3,17 @@
 durable-vref is a 750 mV bandgap voltage and current reference macro in IHP
 SG13G2 for a CMOS image-sensor chip. It runs from a 2.5 to 3.6 V analog supply
 on the kit's 3.3 V devices, stays flat from -40 to 125 C, sources a matching
-bias current (2.83 uA at tt, power bench of the CI run under Results,
+bias current (2.72 uA at tt, power bench of the CI run under Results,
 extracted core), and has a test path through which the production tester reads
 internal nodes and sets a 5-bit trim.
 
-The core is a current-summing bandgap. Q1 (two npn13G2 units at 2I) and Q2
-(twenty units at I) give dVBE = VT ln 20 across R2, R3 carries VBE1, and the sum
-of the two currents is mirrored 1:1 into R4, so
-Vref = R4 (VBE1/R3 + VT ln 20 / R2). R1 = R3/2 sits across Q1. Every resistor is a
-string of one 14-square rppd unit, so the ratios are set by count. An error
+The core is a current-summing bandgap. Q1 (four npn13G2 units at 2I) and Q2
+(eighty units at I) give dVBE = VT ln 40 across R2, R3 carries VBE1, and the
+sum of the two currents is mirrored 1:1 into R4, so
+Vref = R4 (VBE1/R3 + VT ln 40 / R2). R1, about R3/2, sits across Q1. Every
+resistor is a string of one rppd unit of 1 by 10.8 um, so the ratios are set
+by count. This is the core's second cut, drawn for noise and matching (design
+note "Noise attempts of the core's second cut"). An error
 amplifier with PMOS source followers in front of an NMOS pair holds vb equal to
 vbe1 and drives the gates of a wide-swing cascode PMOS mirror. The core, with
 R4 and its trim, is drawn in Magic (`layout/`, picture and measured rules in
@@ -28,8 +30,8 @@ The tester's trim procedure is in `vref/tester.py`.
  vcas ─┤ cas x2     ├ cas      ├ cas      ├ cas      │              │
        │ 2I         │ I        │ I        │ I
      vbe1          vb        vref       iref ──► sensor bias
-       ├─ Q1 x2     ├─ R3      └─ R4 + trim[4:0]
-       └─ R1        └─ R2 ─ ptat ─ Q2 x20
+       ├─ Q1 x4     ├─ R3      └─ R4 + trim[4:0]
+       └─ R1        └─ R2 ─ ptat ─ Q2 x80
    vbe1, vb ─► PMOS followers ─► NMOS pair ─► vg          vref_startup: pulls vg, vcas down until Q2 conducts
    vref | vbe1 | ptat ─► vref_mux ─► vref_buffer ─► atest (tester pin)
    trim, selects, buf_en (vddd) ─► 9 x vref_lshift ─► vdda   vref_vdet: safe state while vddd is absent
@@ -42,7 +44,7 @@ The tester's trim procedure is in `vref/tester.py`.
 | vdda, vss | supply | 2.5 to 3.6 V | analog supply and ground (substrate) |
 | vddd | supply | 1.08 to 1.32 V | level-shifter inputs |
 | vref | out | vdda | 750 mV into 5 pF and a reference buffer's gate |
-| iref | out | vdda | 2.83 uA sourced at tt (Vref/R4; power bench, extracted core) |
+| iref | out | vdda | 2.72 uA sourced at tt (0.8 Vref/R4; power bench, extracted core) |
 | atest | out | vdda | test buffer output to the tester pin |
 | trim[4:0] | in | vddd | trim code, 16 is the untrimmed default |
 | sel_vref, sel_vbe1, sel_ptat | in | vddd | test mux channel, at most one high |
@@ -120,17 +122,17 @@ controller in d_cosim.
 | time from the update edge to atest within 0.5 mV of vbe1 | at most 10 | 3.975 | us | tt | 3.675 | 3.975 | met on the schematic |
 | time from the update edge to Vref within 0.5 mV of its value at code 31 | at most 15 | 6.675 | us | fast_hot | 3.175 | 6.675 | met on the schematic |
 
-The noise row is a stretch row and is missed at every corner: 569 nV/rtHz at
-tt against 300 (507 to 670 over the corners), with the amplifier's followers
-and input pair and the branch B mirror top as the largest terms (listed in
-`signoff/pending`, broken down by device, string and term in
-doc/review/noise_breakdown.txt). Untrimmed sigma is the row with the least
-margin. The sign-off's 30 samples give 12.50 mV on the extracted core. 120
-samples with another seed give 10.72 mV on the schematic (721.6 to 779.1 mV,
-`make sigma120`, doc/review/sigma120.txt) and 10.20 mV on the extracted core,
-every sample run through (729.4 to 781.7 mV, `make sigma120 VIEW=extracted`,
-doc/review/sigma120_extracted.txt). The npn units carry 8.75 mV of it, the
-amplifier 4.41 and the mirror tops 3.21 (schematic, `make sigma_groups`).
+The noise stretch row is met at every corner by the second cut: 268.1 nV/rtHz
+at tt and 299.0 at fast_hot against 300, with the mirror tops, the rppd
+strings and the input pair as the largest terms (broken down by device,
+string and term in doc/review/noise_breakdown.txt, and by attempt in the design
+note "Noise attempts of the core's second cut"). At fast_hot the margin is
+about 1 nV/rtHz. Untrimmed sigma is 3.99 mV over the sign-off's 30 samples
+on the extracted core, against 12.50 mV for the first cut. Every one of the 360 start-up runs
+under mismatch on the second cut's extracted core gave its figure (`make
+startup_mismatch`, doc/review/startup_mismatch.txt). The 120-sample sigma
+record and the crossings have not yet been run on the second cut; they stand
+in `signoff/pending`.
 
 The four planted faults of the macro were caught in the same run: the
 start-up whose pull-down on vg never conducts fails startup, the start-up with its vcas

@@ -17,43 +17,49 @@ say so.
 
 ## How it works
 
-Two npn13G2 stacks set the temperature behaviour. Q1 is two unit devices carrying
-twice the branch current, Q2 is twenty units carrying the branch current, so the
-current density ratio is 20 and dVBE = VT ln 20, 77.5 mV at 27 C by the formula
+Two npn13G2 stacks set the temperature behaviour. Q1 is four unit devices carrying
+twice the branch current, Q2 is eighty units carrying the branch current, so the
+current density ratio is 40 and dVBE = VT ln 40, 95.4 mV at 27 C by the formula
 (79.1 mV across R2 at tt in the power bench, with the devices' own ideality and
 base currents). The error amplifier forces vb to equal vbe1. The current through
 R2 is then dVBE/R2 (PTAT) and the current through R3 is VBE1/R3 (CTAT). Their
 sum flows in every mirror branch, and the output branch drops it across R4:
 
-    Vref = R4 (VBE1/R3 + VT ln 20 / R2)
+    Vref = R4 (VBE1/R3 + VT ln 40 / R2)
 
-R1 = R3/2 across Q1 makes branch A carry the same split as branch B. All
-resistors are strings of one 14-square rppd unit (about 3.5 kOhm at the kit's
-nominal sheet resistance): R2 = 22, R3 = 104, R1 = 52 units, and R4 = 69 2/3
-units plus the trim segments. Since only ratios of the same unit appear in
+R1 of about R3/2 across Q1 makes branch A carry nearly the same split as
+branch B. All resistors are strings of one rppd unit of 1 by 10.8 um (about
+2.8 kOhm at the kit's nominal sheet resistance): R2 = 27, R3 = 107, R1 = 53
+units, and R4 = 72 units plus the trim segments. R3 comes from a sweep of the
+temperature coefficient at the three corners, and R1 is half of it to the
+nearest unit. Since only ratios of the same unit appear in
 Vref, the resistor's own temperature coefficient and its contact heads cancel.
 They do not cancel in iref, which is the same branch current, so iref falls
 with temperature as the rppd resistance rises.
 
 The amplifier lifts vbe1 and vb by a PMOS gate-source voltage with source
 followers so that its NMOS input pair stays saturated at -40 C and 2.5 V. Its
-output drives the gates of a wide-swing cascode PMOS mirror, and a 2 pF MIM
-capacitor from vg to vdda sets the dominant pole and makes vg follow the supply.
+output drives the gates of a wide-swing cascode PMOS mirror. The gates on vg
+(some 3700 um2 of HV gate) set the dominant pole, and a 1.35 pF MIM
+capacitor (30 by 30 um) from vg to vdda makes vg follow the supply. The
+followers (400 by 2 um) and the NMOS input pair (180 by 4.5 um) run in weak
+inversion at 2.7 and 2.0 uA, so that the amplifier's noise is small against
+the mirror's and the resistors'.
 
 The start-up circuit pulls vg and vcas down until Q2 conducts. It compares vb
 with ptat through a PMOS pair with a 2:1 width ratio and lets go once the drop
-across R2 passes 32 to 47 mV, 64 to 83% of the operating current over the three
-corners (`make deadband`, doc/review/deadband.txt, schematic). This lies 25 to
-41% of the operating current above the dead band in which the core can balance
+across R2 passes 33 to 48 mV, 56 to 79% of the operating current over the three
+corners (`make deadband`, doc/review/deadband.txt, schematic). This lies 26 to
+76% of the operating current above the dead band in which the core can balance
 at low current with both diodes off (see the design review). After release it
-draws 0.21 uA at tt (`make branches`, doc/review/branches.txt, schematic).
+draws 0.24 uA at tt (`make branches`, doc/review/branches.txt, schematic).
 
-The supply current at tt is 18.8 uA with the test buffer off (idd bench). On
+The supply current at tt is 26.99 uA with the test buffer off (idd bench). On
 the schematic (`make branches`, doc/review/branches.txt) it splits into
-5.65 uA in branch A, 2.83 uA in each of branch B, the Vref branch and the iref
-branch, 1.44 uA in the amplifier's followers, 1.52 uA in its tail, 0.74 uA
-each in the tail reference and the vcas bias, 0.21 uA in the start-up and
-0.03 uA in the rest.
+6.81 uA in branch A, 3.40 uA in each of branch B and the Vref branch, 2.72 uA
+in the iref branch, 5.46 uA in the amplifier's followers, 4.07 uA in its tail,
+0.68 uA in the tail reference, 0.16 uA in the vcas bias, 0.24 uA in the
+start-up and 0.03 uA in the rest.
 
 ## Ports
 
@@ -64,7 +70,7 @@ The analog macro, vref_top:
 | vdda, vss | supply | 2.5 to 3.6 V | analog supply and ground (substrate) |
 | vddd | supply | 1.08 to 1.32 V | level-shifter inputs |
 | vref | out | vdda | 750 mV into 5 pF and a reference buffer's gate |
-| iref | out | vdda | about 2.8 uA sourced (VBE1/R3 + dVBE/R2), compliance from 0 V to vdda less 1.2 V |
+| iref | out | vdda | about 2.7 uA sourced (0.8 of the branch current VBE1/R3 + dVBE/R2), compliance from 0 V to vdda less 1.2 V |
 | atest | out | vdda | test buffer output to the tester pin, floating while the buffer is off |
 | trim4 to trim0 | in | vddd | trim code, 16 is the untrimmed default |
 | sel_vref, sel_vbe1, sel_ptat | in | vddd | test mux channel, at most one high |
@@ -306,9 +312,9 @@ T0 = 300.15 K, dT = T - T0 and dV = vdda - 3.3 V:
     dVBE  = VT (ln neff0 + neff_tc (T/T0 - 1))
     vos   = vos0 + vos_tc dT + vos_vdd dV
     Ru    = ru0 (1 + ru_tc1 dT + ru_tc2 dT^2)
-    R4    = Ru (209 + code)/3 + sum over bits k that are low of ron_k s(T, vdda)
-    I     = (VBE1 + vos)/(104 Ru) + (dVBE + vos)/(22 Ru)
-    Vref  = out_ratio R4 I,  iref = I
+    R4    = Ru (216 + code)/3 + sum over bits k that are low of ron_k s(T, vdda)
+    I     = (VBE1 + vos)/(107 Ru) + (dVBE + vos)/(27 Ru)
+    Vref  = out_ratio R4 I,  iref = 0.8 I
     atest = node + buf_offset + buf_slope (node - 0.75 V)
 
 where s(T, vdda) scales the trim switches' on-resistance with temperature and
@@ -418,34 +424,36 @@ the common part alone and are no forecast of a measured drift of that size.
 
 The core is drawn by `layout/vref_core.tcl` in Magic with the kit's device
 generators and its npn13G2 cell (`make layout`; the picture is generated from
-that GDS by `doc/layout_png.py`). It measures 176.1 by 207.4 um (0.037 mm2).
-The sign-off finds no DRC error in the kit's deck and an LVS match of all 402
-devices, and simulates the extracted netlist. That netlist is Magic's
-extraction with capacitance only, with three edits that `make pex` makes and
-that move no node voltage: selft=0 on every npn13G2 as in the schematic,
-shorted dummies left out, and the parallel fingers of each MOS device joined
-into one instance with the summed width.
+that GDS by `doc/layout_png.py`). It measures 353.1 by 105.8 um, and the
+sign-off's LVS reports 37,833 um2 (0.038 mm2), against 36,523 um2 for the
+first cut. The sign-off finds no DRC error in the kit's deck and an LVS match
+of all 479 devices and 15 ports, and simulates the extracted netlist (3534 fF
+of wiring). That netlist is Magic's extraction with capacitance only, with
+three edits that `make pex` makes and that move no node voltage: selft=0 on
+every npn13G2 as in the schematic, shorted dummies left out, and the parallel
+fingers of each MOS device joined into one instance with the summed width.
 
-The core has three parts, joined by a routing channel between the resistor
-array's port tabs and the MOS block's trim pads.
+The three parts sit side by side in one row, the npn array on the left, the
+resistor array in the middle and the MOS block on the right, with routing
+channels between them that carry ptat and vbe1 to the resistors and vref, vb,
+vbe1 and the trim nodes to the MOS block.
 
-- The npn array is 7 by 7 sites of the kit's cell at a pitch of 5.8 by 6.21 um.
-  Q1's two units sit either side of the centre of the middle row, Q2's twenty
-  surround them, and the three inner sites of the centre column and the whole
-  outer ring are dummies with every terminal on vss. The centroids of Q1 and Q2
-  both fall on the array centre.
-- The resistor array holds the 346 rppd units (1 by 13.5 um) of R1, R2, R3, R4
-  and the trim segments in five mirror-symmetric rows of 73 sites at a 1.6 um
-  pitch, every unit in the same orientation, with dummies at the ends of every
-  row. Each resistor's centroid lies on the array centre in x, and within 0.03
-  of a row pitch in y (R4's main string, whose odd unit sits in the middle of
-  the bottom row).
-- The MOS block holds the five mirror tops in one row ordered
-  D A1 A2 B R I I R B A2 A1 D (two 4 um fingers each, dummies at the ends), the
-  cascodes in the same order in the row below, the load pair, the follower pair
-  and the input pair each as D A B B A D, and the bias devices and trim switches.
-  The 36 by 36 um compensation capacitor sits over the bias devices and
-  switches.
+- The npn array is 8 by 16 sites of the kit's cell at a pitch of 5.8 by
+  6.21 um. Q1's four units form a 2 by 2 block at the centre, Q2's eighty
+  surround them, and the outer ring is dummies with every terminal on vss. The
+  centroids of Q1 and Q2 both fall on the array centre.
+- The resistor array holds the 352 rppd units (1 by 10.8 um) of R1, R2, R3, R4
+  and the trim segments in five rows of 75 sites at a 1.6 um pitch, every unit
+  in the same orientation, with dummies at the ends of the rows and in the
+  sites that the odd counts leave. Each resistor's centroid lies on the array
+  centre, within 0.003 of a row pitch for R3.
+- The MOS block holds the mirror tops on vg in a 5 by 7 grid of series units
+  (A1, A2, B, R, iref, both follower sources and the tail reference in the
+  centre slot, two dummies), with Cc (30 by 30 um) beside them; below them the
+  cascodes, the load mirror in A B B A order and the vcas stack; then three
+  rows of followers (A B A, B A B, A B A, each group in its own n-well) and
+  the input pair in A B B A order; and the bias devices and trim switches over
+  a vss rail. Every matched group has its centroid on the group's centre.
 
 Two of the kit's rules are also measured on the GDS by the project's own script
 (`vref/layout_rules.py`, run by `make layout`). The kit's DRC deck in the
@@ -453,11 +461,11 @@ sign-off run remains the gate.
 
 | Rule | Limit | Measured | Margin |
 |---|---|---|---|
-| LU.b, every part of an N+ area outside a well to the nearest substrate tie | at most 20 um | 11.0 um | 9.0 um |
+| LU.b, every part of an N+ area outside a well to the nearest substrate tie | at most 20 um | 10.7 um | 9.3 um |
 | Metal1 beside a line wider than 0.3 um, run over 1 um | at least 0.22 um | 0.250 um | 0.030 um |
-| Metal2 beside a line wider than 0.39 um, run over 1 um | at least 0.24 um | 0.400 um | 0.160 um |
+| Metal2 beside a line wider than 0.39 um, run over 1 um | at least 0.24 um | 0.480 um | 0.240 um |
 | Metal3, same | at least 0.24 um | 0.300 um | 0.060 um |
-| Metal4, same | at least 0.24 um | 1.000 um | 0.760 um |
+| Metal4, same | at least 0.24 um | 0.400 um | 0.160 um |
 | Metal5, same | at least 0.24 um | no neighbour within 2.24 um | |
 | Metal2 to Metal5 beside a line wider than 10 um, run over 10 um | at least 0.6 um | no neighbour within 2.6 um | |
 | TopMetal2 | | not used | |
@@ -489,16 +497,15 @@ sign-off run named under Results, and the layout picture by
 ## Results
 
 The figures on this page come from one CI run, `make check` in `.ci/run` on a
-clean clone of commit f8e9530 on 2026-12-26, unless a figure names another
+clean clone of commit @COMMIT@ on 2026-12-26, unless a figure names another
 run. `signoff run signoff/vref.toml` ended SIGNOFF PASS there, with every row
-of the specification met except the noise stretch row (569 nV/rtHz at tt
-against 300), and its four planted faults caught. `signoff run
+of the specification met, the noise stretch row included (299.0 nV/rtHz at
+fast_hot against 300), and its four planted faults caught. `signoff run
 signoff/vref_core.toml` ended SIGNOFF PASS, with no DRC error, an LVS match and
 the temperature row met on the extracted core. The README holds that run's
 whole table of rows.
 
-Untrimmed sigma is the row with the least margin. The sign-off's 30 samples give
-12.50 mV on the extracted core. 120 samples with another seed give 10.72 mV on
-the schematic (721.6 to 779.1 mV, `make sigma120`, doc/review/sigma120.txt) and
-10.20 mV on the extracted core, every sample run through (729.4 to 781.7 mV,
-`make sigma120 VIEW=extracted`, doc/review/sigma120_extracted.txt).
+The noise row has the least margin, about 1 nV/rtHz at fast_hot. Untrimmed
+sigma is 3.99 mV over the sign-off's 30 samples. The 120-sample record of
+the first cut (10.20 mV on its extracted core, doc/review/sigma120_extracted.txt)
+has not yet been repeated on the second cut.

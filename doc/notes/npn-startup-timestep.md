@@ -103,3 +103,25 @@ samples at fast_hot (110026, 110030, 120008 and 130017) start at 713.7 to
 719.8 mV untrimmed. An earlier bench window of 720 to 780 mV left them without
 a figure, and the bench now counts a core as started from its pull-down
 currents and a window of 690 to 810 mV (design review, J5).
+
+## Second cut
+
+On the second cut's extracted core (Q2 at 80 units) the same stop came back
+with `maxord=1`: in the sign-off's startup bench at slow_cold on the 1 ms ramp
+(432.5 us) and in the sequencing bench at tt on the 1 ms ramp (312.7 us), at a
+Q2 unit each time, as the core left its zero-current state. On copies of the
+two stopped decks each of cshunt=1e-15, chgtol=1e-16, trtol=1 and a held step
+of 0.05 us on the 1 ms ramp ran through. The decks now add cshunt=1e-15 to
+`maxord=1`. It puts 1 fF from every node to ground, less than the wiring of
+any node of the extracted core, and it costs no run time, where the shorter
+step would have made every 1 ms run five times longer. chgtol and trtol had
+each left one stop in the first cut's full sets.
+
+With that setting `make startup_mismatch` ran all 360 runs on the second cut's
+extracted core to their figure (doc/review/startup_mismatch.txt, 2026-12-26),
+the worst settle on the 10 us ramp 15.46 us at slow_cold and 16.05 us at
+fast_hot. Nine of the twelve sets ran under the make target with `SETS=3
+JOBS=2`, and the three fast_hot sets on the 1 ms ramp ran beside them with the
+same `signoff sim` command, two jobs and one; `make startup_mismatch REUSE=1`
+then wrote the record from the finished runs, so the record's minutes do not
+cover them. The twelve sets took about 65 minutes in all.
