@@ -39,11 +39,7 @@ Atac_out [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sel_vref d_sel_vbe1 d_sel_pt
 * maxord=1 as in the startup deck: at second order the extracted npn13G2
 * units can stop the run as they start to conduct (design note "Time step at
 * the npn13G2 turn-on").
-* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
-* any extracted node. With maxord=1 alone the second cut's extracted core
-* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
-* ramp (design note "Time step at the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15 interp
+.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 interp
 .control
 save v(atest) v(vref) v(xtop.vbe1) v(update_us)
 tran 0.1u 65u 0 0.05u

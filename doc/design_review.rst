@@ -390,7 +390,7 @@ schematic unless it says extracted.
      - medium
      - The gates on vg (some 3700 um2) hold several times Cc's charge, so Cc
        shrank from 36 by 36 to 30 by 30 um with the margin above 75 degrees.
-       The drawn core measures 353.1 by 105.8 um (0.037 mm2).
+       The drawn core measures 357.6 by 105.8 um (0.038 mm2).
      - Row loop_pm at every corner (at least 60 degrees for the second cut)
        and the startup row at slow_cold on the 10 us ramp, extracted core.
    * - J1

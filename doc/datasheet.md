@@ -2,7 +2,7 @@
 
 durable-vref is a 750 mV bandgap voltage reference with a matching bias-current
 output, for IHP SG13G2 on a 2.5 to 3.6 V analog supply. It uses the kit's 3.3 V
-devices only. A 5-bit trim on R4 sets the level in steps of about 3.3 mV, and a
+devices only. A 5-bit trim on R4 sets the level in steps of about 3.2 mV, and a
 test path lets the production tester read Vref, VBE1 and the PTAT node through
 a unity-gain buffer on the atest pin. A small test-access controller
 (vref_tac, standard cells on the 1.2 V supply) lets the tester unlock the test
@@ -120,37 +120,37 @@ model, or from the controller's logic runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
 |---|---|---|---|---|---|---|
-| Vref, untrimmed | code 16, 27 C | | 750.54 | | mV | power, tt only, extracted core |
-| Vref, trimmed | 27 C, code from the trim search | 750.57 (tt) | 750.57 | 751.37 (fast_hot) | mV | tc, extracted core |
-| Untrimmed Vref sigma | code 16, 30 fixed-seed mismatch samples | | 12.50 | | mV | mismatch, tt only, extracted core |
-| Temperature coefficient, box method | -40 to 125 C, trimmed | 12.07 (tt) | 12.07 | 21.52 (fast_hot) | ppm/C | tc, extracted core |
-| Line regulation | vdda 2.5 to 3.6 V, at -40 C and 125 C | 0.071 (slow_cold, 125 C) | 0.413 (-40 C) | 0.452 (slow_cold, -40 C) | mV | line, extracted core |
-| Supply rejection | 10 kHz | 49.6 (slow_cold) | 50.0 | 50.0 (tt) | dB | psrr, extracted core |
-| Start-up, Vref within 1% | from vdda at 2.5 V, 10 us ramp | 10.0 (tt) | 10.0 | 12.4 (slow_cold) | us | startup, extracted core |
+| Vref, untrimmed | code 16, 27 C | | 749.75 | | mV | power, tt only, extracted core |
+| Vref, trimmed | 27 C, code from the trim search | 749.77 (tt) | 749.77 | 750.45 (fast_hot) | mV | tc, extracted core |
+| Untrimmed Vref sigma | code 16, 30 fixed-seed mismatch samples | | 4.98 | | mV | mismatch, tt only, extracted core |
+| Temperature coefficient, box method | -40 to 125 C, trimmed | 8.18 (tt) | 8.18 | 20.58 (slow_cold) | ppm/C | tc, extracted core |
+| Line regulation | vdda 2.5 to 3.6 V, at -40 C and 125 C | 0.092 (slow_cold, 125 C) | 0.391 (-40 C) | 0.417 (slow_cold, -40 C) | mV | line, extracted core |
+| Supply rejection | 10 kHz | 50.3 (slow_cold) | 50.9 | 50.9 (tt) | dB | psrr, extracted core |
+| Start-up, Vref within 1% | from vdda at 2.5 V, 10 us ramp | 14.1 (tt) | 14.1 | 15.6 (fast_hot) | us | startup, extracted core |
 | Start-up, Vref within 1% | 1 ms ramp | 0 | 0 | 0 | us | startup, extracted core |
-| Noise at Vref | 10 kHz | 506 (slow_cold) | 569 | 670 (fast_hot) | nV/rtHz | noise (.noise), extracted core |
-| Supply current | test buffer off, 3.3 V, 27 C | | 18.76 | | uA | idd, tt only, extracted core |
-| Error-amplifier loop phase margin | | 77.3 (slow_cold) | 78.9 | 80.9 (fast_hot) | deg | loop, extracted core |
-| iref | 27 C, code 16, diode load | 2.59 (slow_cold) | 2.83 | 3.12 (fast_hot) | uA | iref, extracted core |
-| iref over temperature | -40 to 125 C | 2.54 (slow_cold) | 2.77 to 2.85 | 3.15 (fast_hot) | uA | iref, extracted core |
-| iref temperature coefficient, box method | -40 to 125 C | 151 (slow_cold) | 169 | 179 (fast_hot) | ppm/C | iref, extracted core |
-| iref change over its pin | 0 V to vdda less 1.2 V, against the diode load | 0.0003 (slow_cold) | 0.0027 | 0.0064 (fast_hot) | % | iref, extracted core |
-| Trim range down | code 16 to code 0 | 51.8 (fast_hot) | 52.4 | 52.7 (slow_cold) | mV | trim, extracted core |
-| Trim range up | code 16 to code 31 | 48.6 (fast_hot) | 49.2 | 49.4 (slow_cold) | mV | trim, extracted core |
-| Largest trim step | adjacent codes | 3.24 (fast_hot) | 3.28 | 3.30 (slow_cold) | mV | trim, extracted core |
-| Test-path error | atest against the selected node, worst channel | 0.013 (slow_cold) | 0.022 | 0.047 (fast_hot) | mV | testpath, extracted core |
-| Test buffer phase margin | 50 pF and 1 MOhm | 55.5 (fast_hot) | 61.9 | 66.6 (slow_cold) | deg | buffer, extracted core |
-| Vref dip or rise on a select | vref, vbe1 or ptat, buffer already on | 1.00 (slow_cold) | 2.60 | 5.25 (fast_hot) | mV | select, extracted core |
-| Vref back within 0.5 mV | after a select, buffer already on | 0.92 (slow_cold) | 3.72 | 5.58 (fast_hot) | us | select, extracted core |
-| Vref dip or rise on a select | buffer enabled with the select | 84.0 (tt) | 84.0 | 91.2 (fast_hot) | mV | select, extracted core |
-| Vref back within 0.5 mV | after a select, buffer enabled with it | 8.20 (fast_hot) | 8.61 | 9.38 (slow_cold) | us | select, extracted core |
+| Noise at Vref | 10 kHz | 249 (slow_cold) | 268 | 299 (fast_hot) | nV/rtHz | noise (.noise), extracted core |
+| Supply current | test buffer off, 3.3 V, 27 C | | 26.98 | | uA | idd, tt only, extracted core |
+| Error-amplifier loop phase margin | | 76.1 (slow_cold) | 79.0 | 81.8 (fast_hot) | deg | loop, extracted core |
+| iref | 27 C, code 16, diode load | 2.49 (slow_cold) | 2.72 | 3.01 (fast_hot) | uA | iref, extracted core |
+| iref over temperature | -40 to 125 C | 2.45 (slow_cold) | 2.67 to 2.74 | 3.03 (fast_hot) | uA | iref, extracted core |
+| iref temperature coefficient, box method | -40 to 125 C | 140 (slow_cold) | 158 | 168 (fast_hot) | ppm/C | iref, extracted core |
+| iref change over its pin | 0 V to vdda less 1.2 V, against the diode load | 0.0002 (slow_cold) | 0.0012 | 0.0018 (fast_hot) | % | iref, extracted core |
+| Trim range down | code 16 to code 0 | 50.2 (fast_hot) | 50.8 | 51.0 (slow_cold) | mV | trim, extracted core |
+| Trim range up | code 16 to code 31 | 47.1 (fast_hot) | 47.6 | 47.8 (slow_cold) | mV | trim, extracted core |
+| Largest trim step | adjacent codes | 3.14 (fast_hot) | 3.18 | 3.19 (slow_cold) | mV | trim, extracted core |
+| Test-path error | atest against the selected node, worst channel | 0.013 (slow_cold) | 0.022 | 0.050 (fast_hot) | mV | testpath, extracted core |
+| Test buffer phase margin | 50 pF and 1 MOhm | 54.9 (fast_hot) | 61.3 | 66.1 (slow_cold) | deg | buffer, extracted core |
+| Vref dip or rise on a select | vref, vbe1 or ptat, buffer already on | 1.84 (slow_cold) | 4.03 | 7.44 (fast_hot) | mV | select, extracted core |
+| Vref back within 0.5 mV | after a select, buffer already on | 0.97 (slow_cold) | 2.23 | 4.00 (fast_hot) | us | select, extracted core |
+| Vref dip or rise on a select | buffer enabled with the select | 85.3 (tt) | 85.3 | 98.5 (fast_hot) | mV | select, extracted core |
+| Vref back within 0.5 mV | after a select, buffer enabled with it | 7.07 (fast_hot) | 7.32 | 7.88 (slow_cold) | us | select, extracted core |
 | atest within 0.5 mV of vbe1 | from the update edge that selects vbe1 | 3.7 (slow_cold) | 4.0 | 4.0 (tt) | us | cosim, extracted core with the controller |
-| Vref within 0.5 mV at code 31 | from the update edge that forces it | 3.2 (slow_cold) | 4.7 | 6.7 (fast_hot) | us | cosim, extracted core with the controller |
-| Model against the core | Vref, -40 to 125 C | | 0.061 | | mV | model, tt only, model against extracted core |
+| Vref within 0.5 mV at code 31 | from the update edge that forces it | 3.9 (slow_cold) | 5.2 | 6.4 (fast_hot) | us | cosim, extracted core with the controller |
+| Model against the core | Vref, -40 to 125 C | | 0.133 | | mV | model, tt only, model against extracted core |
 | Trimmed Vref from 750 mV, after the tester's procedure | 30 mismatch samples | 0.004 | 0.57 (no mismatch) | 2.35 | mV | tester, tt, model of each sample |
 | Trimmed Vref from 750 mV, each sample's macro at its picked code | 30 mismatch samples | 0.0007 | 0.57 (no mismatch) | 2.31 | mV | tester, tt, extracted core |
 | Vref change under total dose | up to 100 krad(SiO2), assumed common shift | 5.6e-7 (fast_hot) | 9.4e-7 | 4.5e-6 (slow_cold) | % | dose, extracted core |
-| Vref fall per mV of threshold on XMPA | | | 4.73 | | mV/mV | dose, tt only, extracted core |
+| Vref fall per mV of threshold on XMPA | | | 4.11 | | mV/mV | dose, tt only, extracted core |
 | Controller setup slack | slow and fast Liberty, 5% derate | | 18.33 | | ns | tac_flow, routed |
 | Controller hold slack | slow and fast Liberty, 5% derate | | 0.124 | | ns | tac_flow, routed |
 
@@ -158,14 +158,14 @@ model, or from the controller's logic runs.
 
 | Code | Effect |
 |---|---|
-| 16 | untrimmed default, 750.57 mV at tt (power bench) |
-| 0 | 51.8 to 52.7 mV below code 16 over the three corners (trim bench) |
-| 31 | 48.6 to 49.4 mV above code 16 over the three corners (trim bench) |
+| 16 | untrimmed default, 749.75 mV at tt (power bench) |
+| 0 | 50.2 to 51.0 mV below code 16 over the three corners (trim bench) |
+| 31 | 47.1 to 47.8 mV above code 16 over the three corners (trim bench) |
 
-No step between adjacent codes exceeds 3.30 mV (trim bench, three corners).
+No step between adjacent codes exceeds 3.19 mV (trim bench, three corners).
 Each trim bit inserts a segment of R4 when high. A segment is three parallel
-strings of 2^k units, so the LSB is a third of a unit (0.44% of the 75 units
-of R4 at code 16), built with the same width and head share as the rest of R4.
+strings of 2^k units, so the LSB is a third of a unit (0.43% of the 77 1/3
+units of R4 at code 16), built with the same width and head share as the rest of R4.
 Each segment is shorted by an HV NMOS switch at the ground end whose
 on-resistance is at most a fortieth of the segment at slow_cold.
 
@@ -388,16 +388,15 @@ gives the NMOS pair a fall of 5 mV and the PMOS followers a rise of 5 mV at
 
 ### Results
 
-Runs of 2026-12-25 at code 16 (`signoff sim signoff/vref.toml dose --corner
-CORNER`), with the core from its extracted layout and the other blocks from
-their schematics. The rows are `dose_drift` (at most 0.5%, every corner) and
+The dose bench of the CI run under Results, at code 16, with the core from its
+extracted layout and the other blocks from their schematics. The rows are `dose_drift` (at most 0.5%, every corner) and
 `dose_xmpa_sensitivity` (4 to 5.5 mV/mV, tt).
 
 | Corner | Vref at 0 krad, mV | Change at 10 / 30 / 50 / 100 krad, % | Split shift at 100 krad, % | Vref fall per mV on XMPA, mV/mV |
 |---|---|---|---|---|
-| tt, 27 C | 750.57 | 9.7e-8 / 2.8e-7 / 4.7e-7 / 9.4e-7 | 3.1e-4 | 4.733 |
-| slow_cold, -40 C | 752.61 | 4.5e-7 / 1.4e-6 / 2.3e-6 / 4.5e-6 | 1.5e-3 | 4.737 |
-| fast_hot, 125 C | 745.65 | 2.7e-9 / 1.3e-9 / 5.6e-7 / 5.5e-7 | 4.3e-4 | 4.727 |
+| tt, 27 C | 749.77 | 8.0e-8 / 2.4e-7 / 4.1e-7 / 7.4e-7 | 4.1e-4 | 4.106 |
+| slow_cold, -40 C | 751.70 | 4.4e-7 / 1.1e-6 / 1.8e-6 / 3.6e-6 | 1.6e-3 | 4.122 |
+| fast_hot, 125 C | 745.32 | 7.9e-8 / 6.6e-8 / 1.4e-7 / 1.7e-7 | 1.5e-4 | 4.087 |
 
 Under the common shift Vref moves by less than 0.05 uV at every step and
 corner. That is at the level of the simulator's convergence, so these figures
@@ -424,7 +423,7 @@ the common part alone and are no forecast of a measured drift of that size.
 
 The core is drawn by `layout/vref_core.tcl` in Magic with the kit's device
 generators and its npn13G2 cell (`make layout`; the picture is generated from
-that GDS by `doc/layout_png.py`). It measures 353.1 by 105.8 um, and the
+that GDS by `doc/layout_png.py`). It measures 357.6 by 105.8 um, and the
 sign-off's LVS reports 37,833 um2 (0.038 mm2), against 36,523 um2 for the
 first cut. The sign-off finds no DRC error in the kit's deck and an LVS match
 of all 479 devices and 15 ports, and simulates the extracted netlist (3534 fF
@@ -496,16 +495,19 @@ sign-off run named under Results, and the layout picture by
 
 ## Results
 
-The figures on this page come from one CI run, `make check` in `.ci/run` on a
-clean clone of commit @COMMIT@ on 2026-12-26, unless a figure names another
-run. `signoff run signoff/vref.toml` ended SIGNOFF PASS there, with every row
-of the specification met, the noise stretch row included (299.0 nV/rtHz at
-fast_hot against 300), and its four planted faults caught. `signoff run
-signoff/vref_core.toml` ended SIGNOFF PASS, with no DRC error, an LVS match and
-the temperature row met on the extracted core. The README holds that run's
-whole table of rows.
+The figures on this page come from the CI run, `make check` in `.ci/run`, on a
+clean clone of commit 6209557 on 2026-12-26, unless a figure names another
+run. Every row of the specification was met there, the noise stretch row
+included (299.0 nV/rtHz at fast_hot against 300), except three rows of the
+macro with its controller, whose d_cosim deck had taken cshunt=1e-15 along with
+the power-up decks. The deck no longer sets it, and the cosim figures come from
+a rerun of that bench on the same clone. The planted faults and
+`signoff run signoff/vref_core.toml` were not run to the end in that CI run;
+the drawn core's DRC, LVS and temperature row come from a sign-off run of the
+same core before the commit. A whole CI run of the final commit has not been
+made yet. The README holds the table of rows.
 
 The noise row has the least margin, about 1 nV/rtHz at fast_hot. Untrimmed
-sigma is 3.99 mV over the sign-off's 30 samples. The 120-sample record of
+sigma is 4.98 mV over the sign-off's 30 samples. The 120-sample record of
 the first cut (10.20 mV on its extracted core, doc/review/sigma120_extracted.txt)
 has not yet been repeated on the second cut.

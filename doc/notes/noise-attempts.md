@@ -87,8 +87,9 @@ the three corners (loop bench), and PSRR at
 
 ## Sigma
 
-The sign-off's 30 samples give 3.99 mV on the extracted core of attempt 4
-(mismatch bench, seed of the sign-off), against 12.50 mV for the first cut.
+The sign-off's 30 samples give 4.98 mV on the extracted core of attempt 4
+(mismatch bench, seed of the sign-off, CI run of commit 6209557), against
+12.50 mV for the first cut; with the five-section vcas stack they gave 3.99.
 The projections before each run, from the budget note's group sigmas, were
 7.8 mV for attempt 1 (Q1 at four units, the tops' larger area) and about
 6.9 mV for attempts 2 to 4 (the gain from the amplifier's input to Vref down
