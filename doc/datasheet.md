@@ -329,20 +329,20 @@ vbe1 and vref levels. At tt it gives:
 
 | Parameter | Value | Block run |
 |---|---|---|
-| vg0, vbe0, eta | 0.98186 V, 0.66580 V, 3.0756 | VBE1 over temperature (fit residual 0.069 mV) |
-| neff0, neff_tc | 21.469, 0.1549 | vbe1 less ptat over temperature (fit residual 0.032 mV) |
-| vos0, vos_tc, vos_vdd | -0.191 mV, -0.286 uV/K, 89.5 uV/V | vb less vbe1 over temperature and supply |
-| ru0, ru_tc1, ru_tc2 | 3538.4 Ohm, 147.8 ppm/K, 0.392 ppm/K^2 | one rppd unit over temperature |
-| ron0 to ron4 | 19.4, 38.8, 77.6, 155.2, 314.3 Ohm | the five trim switches, on, at 3.3 V and 27 C |
-| ron_tc1, ron_tc2 | 3.50e-3 /K, 3.79e-6 /K^2 | the switches over temperature |
-| ron_vdd1, ron_vdd2 | -0.148 /V, 0.125 /V^2 | the switches over supply |
-| buf_offset, buf_slope | 0.018 mV, -17.4 uV/V | atest with vbe1 and with vref selected |
+| vg0, vbe0, eta | 0.98052 V, 0.65271 V, 3.1137 | VBE1 over temperature (fit residual 0.067 mV) |
+| neff0, neff_tc | 42.871, 0.2188 | vbe1 less ptat over temperature (fit residual 0.067 mV) |
+| vos0, vos_tc, vos_vdd | -0.337 mV, -0.356 uV/K, 82.9 uV/V | vb less vbe1 over temperature and supply |
+| ru0, ru_tc1, ru_tc2 | 2844.7 Ohm, 142.4 ppm/K, 0.390 ppm/K^2 | one rppd unit over temperature |
+| ron0 to ron4 | 15.5, 31.0, 61.9, 123.8, 250.3 Ohm | the five trim switches, on, at 3.3 V and 27 C |
+| ron_tc1, ron_tc2 | 3.49e-3 /K, 3.80e-6 /K^2 | the switches over temperature |
+| ron_vdd1, ron_vdd2 | -0.148 /V, 0.126 /V^2 | the switches over supply |
+| buf_offset, buf_slope | 0.018 mV, -17.6 uV/V | atest with vbe1 and with vref selected |
 | out_ratio | 1 | the design's value; the tester bench sets each sample's own |
 
 vg0 and eta are effective values. They absorb the temperature dependence of
 Q1's own bias current, which falls with temperature as iref does, so vg0 is not
 the band gap of silicon. Over -40 to 125 C at tt the model follows the
-extracted core's Vref within 0.061 mV (row model, at most 2 mV).
+extracted core's Vref within 0.133 mV (row model, at most 2 mV).
 
 ![Model against the extracted core](vref_model.png)
 
@@ -357,7 +357,7 @@ Total dose reaches Vref mainly through the error amplifier's four input
 devices, the PMOS followers XMFA and XMFB and the NMOS pair XMPA and XMPB.
 Each side of the amplifier sits at the same bias, so a threshold shift that is
 alike on both sides cancels, and only the difference between the sides moves
-Vref. A threshold rise of 1 mV on XMPA alone lowers Vref by 4.73 mV, which is
+Vref. A threshold rise of 1 mV on XMPA alone lowers Vref by 4.11 mV, which is
 the gain from an input offset to Vref (R4 against R2 and R3).
 
 The dose bench (`benches/dose.py`) runs the extracted core at code 16 at each
@@ -401,9 +401,9 @@ extracted layout and the other blocks from their schematics. The rows are `dose_
 Under the common shift Vref moves by less than 0.05 uV at every step and
 corner. That is at the level of the simulator's convergence, so these figures
 show only that the common part cancels, not a drift curve. The split shift
-moves Vref by 2 to 12 uV. What the design does not control is the difference
-between the two sides. With a gain of 4.73 mV/mV, a 0.8 mV difference at
-100 krad (16% of the assumed shift) would use the whole 0.5% row.
+moves Vref by 1 to 12 uV. What the design does not control is the difference
+between the two sides. With a gain of 4.11 mV/mV, a 0.9 mV difference at
+100 krad (18% of the assumed shift) would use the whole 0.5% row.
 
 The bench models the threshold shift of these four devices only. It leaves out
 the mirror and start-up devices, leakage, mobility loss and the npn13G2's gain
