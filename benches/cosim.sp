@@ -36,10 +36,9 @@ Atac [d_rst_n d_clk d_data d_frame d_pin4 d_pin3 d_pin2 d_pin1 d_pin0]
 Atac_out [d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_sel_vref d_sel_vbe1 d_sel_ptat d_buf_en]
 + [trim4_s trim3_s trim2_s trim1_s trim0_s sel_vref_s sel_vbe1_s sel_ptat_s buf_en_s] tac_out
 
-* maxord=1 as in the startup deck: at second order the extracted npn13G2
-* units can stop the run as they start to conduct (design note "Time step at
-* the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 interp
+* options of the decks that power up from a ramp, with their reasons
+.include benches/ramp_options.inc
+.option interp
 .control
 save v(atest) v(vref) v(xtop.vbe1) v(update_us)
 tran 0.1u 65u 0 0.05u

@@ -19,32 +19,21 @@ Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0
 Vbuf_en buf_en_s 0 0
 
-* The held time step, rshunt (1e12 Ohm from every node, under 4 pA a node) and
-* gear integration keep ngspice from stopping with "timestep too small" at Q1
-* while the core is still off or just leaving its zero-current state. chgtol is
-* left at its default: with chgtol=1e-13 seven mismatch samples in 240 still
-* stopped there (design note "Convergence of the operating point and of the
-* power-up transients").
-* maxord=1 keeps gear at first order (backward Euler). On the extracted core,
-* second order carried 20 to 30 ns steps across the turn of the zero-current
-* npn13G2 units' base charge, as the core started or was kicked by the vddd
-* detector, and the next step then failed to converge at any length down to
-* 1e-19 s in 2 of 120 mismatch samples here at tt (vdda near 0.76 V) and in 23
-* of 180 start-up runs at slow_cold. trtol=1 still let one run in 30 stop
-* (design note "Time step at the npn13G2 turn-on").
-* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
-* any extracted node. With maxord=1 alone the second cut's extracted core
-* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
-* ramp (design note "Time step at the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15
+* options of the decks that power up from a ramp, with their reasons
+.include benches/ramp_options.inc
+.option cshunt=1e-15
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) i(vsup) i(viref)
-tran 0.2u 200u 0 0.02u
-meas tran vref_end avg v(vref) from=180u to=200u
-meas tran idd_end avg i(vsup) from=180u to=200u
-meas tran iref_end avg i(viref) from=180u to=200u
-meas tran vb_end avg v(xtop.vb) from=180u to=200u
-meas tran vptat_end avg v(xtop.ptat) from=180u to=200u
+* The step is held to 0.05 us, as in the startup deck on the same ramp. Vref is
+* read over 80 to 100 us: at tt it lies 12 uV below its level over 180 to
+* 200 us, which a run to 200 us at twice the time gave (design note "Run time
+* of the sign-off").
+tran 0.2u 100u 0 0.05u
+meas tran vref_end avg v(vref) from=80u to=100u
+meas tran idd_end avg i(vsup) from=80u to=100u
+meas tran iref_end avg i(viref) from=80u to=100u
+meas tran vb_end avg v(xtop.vb) from=80u to=100u
+meas tran vptat_end avg v(xtop.ptat) from=80u to=100u
 let vref_mv = vref_end * 1000
 let iref_ua = iref_end * 1e6
 let idd_ua = -idd_end * 1e6

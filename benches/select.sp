@@ -35,13 +35,11 @@ Vsel_ptat sel_ptat_s 0 PWL(0 0 {edge_us*1u} 0 {edge_us*1u+1n} {vddd*(channel==2)
 Vedge_us edge_us 0 {edge_us}
 Redge_us edge_us 0 1
 
-* options as in the startup deck
-* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
-* any extracted node. With maxord=1 alone the second cut's extracted core
-* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
-* ramp (design note "Time step at the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15
-.tran 0.1u {edge_us*1u+40u} 0 0.02u
+* options of the decks that power up from a ramp, with their reasons
+.include benches/ramp_options.inc
+.option cshunt=1e-15
+* time step held as in the startup deck on the same ramp
+.tran 0.1u {edge_us*1u+40u} 0 0.05u
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) v(edge_us)
 run

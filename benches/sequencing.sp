@@ -37,12 +37,10 @@ Rvdd_set vdd_set 0 1
 Vtick tick 0 PULSE(0 1 {(ramp_us*2.5/vdd+hold_us)*1u} 10n 10n 10n 40n {vddd_ramp_us*25})
 Rtick tick 0 1k
 
-* options and time step as in the startup deck
-* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
-* any extracted node. With maxord=1 alone the second cut's extracted core
-* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
-* ramp (design note "Time step at the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15
+* options of the decks that power up from a ramp, with their reasons
+.include benches/ramp_options.inc
+.option cshunt=1e-15
+* time step as in the startup deck
 .tran 0.1u {((ramp_us*2.5/vdd+hold_us)+vddd_ramp_us+50)*1u} 0 {max(0.05u, ramp_us*0.25n)}
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vddd_us) v(vdd_set)

@@ -30,23 +30,9 @@ Rramp_us ramp_us 0 1
 Vvdd_set vdd_set 0 {vdd}
 Rvdd_set vdd_set 0 1
 
-* The held time step, rshunt (1e12 Ohm from every node, under 4 pA a node) and
-* gear integration keep ngspice from stopping with "timestep too small" at Q1
-* while the core is still off or just leaving its zero-current state. chgtol is
-* left at its default: with chgtol=1e-13 seven mismatch samples in 240 still
-* stopped there (design note "Convergence of the operating point and of the
-* power-up transients").
-* maxord=1 keeps gear at first order (backward Euler). On the extracted core,
-* second order carried 20 to 30 ns steps across the turn of the zero-current
-* npn13G2 units' base charge, as the core started or was kicked by the vddd
-* detector, and the next step then failed to converge at any length down to
-* 1e-19 s in 23 of 180 mismatch runs at slow_cold. trtol=1 still let one run in
-* 30 stop (design note "Time step at the npn13G2 turn-on").
-* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
-* any extracted node. With maxord=1 alone the second cut's extracted core
-* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
-* ramp (design note "Time step at the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15
+* options of the decks that power up from a ramp, with their reasons
+.include benches/ramp_options.inc
+.option cshunt=1e-15
 .tran 0.1u {ramp_us*1u+200u} 0 {max(0.05u, ramp_us*0.25n)}
 .control
 save v(vref) v(vdda) v(xtop.vb) v(xtop.ptat) v(ramp_us) v(vdd_set)

@@ -22,21 +22,10 @@ Vsel_vref sel_vref_s 0 PWL(0 0 40u 0 40.001u {vddd} 80u {vddd} 80.001u 0)
 Vsel_vbe1 sel_vbe1_s 0 PWL(0 0 80u 0 80.001u {vddd} 120u {vddd} 120.001u 0)
 Vsel_ptat sel_ptat_s 0 PWL(0 0 120u 0 120.001u {vddd})
 
+* options of the decks that power up from a ramp, with their reasons
+.include benches/ramp_options.inc
 * interp puts one output point on every microsecond, so index k is k us
-* The held time step, rshunt (1e12 Ohm from every node, under 4 pA a node) and
-* gear integration keep ngspice from stopping with "timestep too small" at Q1
-* while the core is still off or just leaving its zero-current state. chgtol is
-* left at its default: with chgtol=1e-13 seven mismatch samples in 240 still
-* stopped there (design note "Convergence of the operating point and of the
-* power-up transients").
-* maxord=1 as in the startup deck: at second order the extracted npn13G2
-* units can stop the run as they start to conduct (design note "Time step at
-* the npn13G2 turn-on").
-* cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
-* any extracted node. With maxord=1 alone the second cut's extracted core
-* still stopped at a Q2 unit as it left its zero-current state on the 1 ms
-* ramp (design note "Time step at the npn13G2 turn-on").
-.option reltol=1e-4 rshunt=1e12 method=gear maxord=1 cshunt=1e-15 interp
+.option cshunt=1e-15 interp
 .control
 save v(atest) v(vref) v(xtop.vbe1) v(xtop.ptat) v(xtop.vb)
 tran 1u 160u 0 0.05u

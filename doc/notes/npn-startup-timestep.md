@@ -2,8 +2,9 @@
 
 The start-up and power-up decks integrate with gear at reltol 1e-4, rshunt
 1e12 and a held step (0.05 us on the 10 us ramp, 0.25 us on the 1 ms ramp,
-0.02 us in the power-up deck). On the schematic that ran every recorded
-sample. On the extracted core it did not.
+and 0.02 us in the power-up deck when these runs were made; that deck now
+holds 0.05 us, design note "Run time of the sign-off"). On the schematic that
+ran every recorded sample. On the extracted core it did not.
 
 ## Failing case
 

@@ -1,0 +1,60 @@
+# Run time of the sign-off
+
+## Failing case
+
+The clean-clone CI run of commit dfadb95 on 2026-12-26 passed, but took
+3079 s: signoff/vref.toml spec 2488 s, its faults 322 s, signoff/vref_core.toml
+about 200 s. Other ngspice runs (the experiments below) ran beside it on the
+same 8 cores for part of that time, so the figure is high, but the clean-clone
+run of 6209557 had already taken 1613 s for the spec check alone, with its
+cosim rows failing early. CI aims at 30 minutes.
+
+## Cause
+
+The second cut's extracted core is a larger netlist (1472 nodes with cshunt
+at tt), and the time went to transients on it. By the time stamps of that
+run's folders, the 30 mismatch samples of the power-up deck took 6119 s of
+the 8 cores' time, the 18 select runs 2692 s, the 30 tester samples 2689 s,
+the three trim runs 1387 s and the six sequencing runs 1155 s.
+
+One power-up run at tt, alone on the machine, with `rusage all`:
+
+| Deck | Time points | Time | Where |
+|---|---|---|---|
+| 200 us, step held to 0.02 us, Sparse 1.3 | 11,072 accepted, 1186 rejected | 228 s, of which matrix load 124 s and factor 69 s | 5000 points between 100 and 200 us, where Vref has settled |
+| 200 us, 0.05 us, Sparse 1.3 | 5667 accepted | 152 s | |
+| 100 us, 0.05 us, Sparse 1.3 | | 125 s | |
+| 100 us, 0.05 us, KLU | | 56 s | |
+
+The held step, not the circuit, set the number of points after start-up, and
+Sparse 1.3's factorisation was over half of the rest. Vref settles with a slow
+tail: 749.725 mV over 40 to 50 us, 749.734 mV over 80 to 100 us, 749.746 mV
+over 180 to 200 us (tt, extracted core).
+
+## Fix
+
+- The decks that power the macro up from a ramp (power, mismatch, startup,
+  idd, select, sequencing, testpath, cosim) share their options in
+  `benches/ramp_options.inc`, which adds the KLU solver. At tt each of them
+  gave the same figures with KLU as the CI run of dfadb95 with Sparse 1.3 to
+  the printed digit (cosim's trim_step_mv 48.358).
+- The power-up deck holds 0.05 us, as the startup deck does on the same 10 us
+  ramp, and reads Vref over 80 to 100 us; at tt that is 12 uV below the
+  reading at 200 us.
+- The select deck holds 0.05 us, as the startup deck does.
+
+## Tried and not taken
+
+- KLU for every simulation (`[spice] options`): ngspice runs no `.noise` with
+  KLU, and the buffer deck's operating point failed at tt with it. The decks
+  that start from a DC operating point keep Sparse 1.3.
+- The trim codes as one DC sweep of a code voltage, so that each point starts
+  from the previous one: ngspice fell back to gmin stepping at most points
+  (itl2=400 too), and it was no faster than the 33 operating points.
+- The trim codes stepped in one transient, 5 us a code: each code read about
+  70 uV low. After a step the loop settles with a time constant near 1.3 us
+  (code 0 to 1 at tt: 1.49 mV of 3.18 after 1 us, within 1 uV after 15 us),
+  so a code needs 12 to 15 us; that run would save under a third.
+- Operating-point options on one trim code at tt: noopiter, gminsteps=1 and
+  itl1=400 took 2644 to 3045 Newton iterations, as the default 2745 did;
+  gminsteps=0 went to source stepping, which failed.
