@@ -190,9 +190,11 @@ schematic unless it says extracted.
        779.1 mV) on the schematic, every run through, against 7.59 mV from the
        sign-off's 30 there (doc/review/sigma120.txt). On the extracted core the
        sign-off's 30 give 12.50 mV, and ``make sigma120 VIEW=extracted`` gives
-       10.20 mV over 120 of 120 samples, every one run through since the
-       power-up deck integrates at first order (H4,
-       doc/review/sigma120_extracted.txt).
+       10.20 mV over 120 of 120 samples for the first cut, every one run
+       through since the power-up deck integrates at first order (H4). On the
+       second cut's extracted core the sign-off's 30 give 4.98 mV and ``make
+       sigma120 VIEW=extracted`` gives 5.93 mV over 120 of 120 samples, 738.2
+       to 773.2 mV (doc/review/sigma120_extracted.txt).
    * - F3
      - With the buffer on, raising sel_vref dips Vref by about 107 mV, because
        the buffer input, clamped to ground until then, shares its gate charge
@@ -425,7 +427,10 @@ schematic unless it says extracted.
      - The startup row (15.6 us at worst against 50, extracted core), and
        ``make startup_mismatch`` on the extracted second cut: all 360 runs gave
        their figure, worst settle 16.05 us (doc/review/startup_mismatch.txt).
-       ``make crossings`` has not yet run on the second cut (``signoff/pending``).
+       ``make crossings`` on the extracted second cut: every run gave its
+       figure and every row was met; the slowest start-up is 21.81 us at
+       ss_hot_low on the 10 us ramp, 28.2 us under the limit
+       (doc/review/crossings.txt).
    * - J5
      - The start-up bench's 720 to 780 mV window for a started core is
        narrower than the untrimmed spread at fast_hot: 4 of 90 fresh samples

@@ -390,7 +390,9 @@ gives the NMOS pair a fall of 5 mV and the PMOS followers a rise of 5 mV at
 
 The dose bench of the CI run under Results, at code 16, with the core from its
 extracted layout and the other blocks from their schematics. The rows are `dose_drift` (at most 0.5%, every corner) and
-`dose_xmpa_sensitivity` (4 to 5.5 mV/mV, tt).
+`dose_xmpa_sensitivity` (4 to 5.5 mV/mV, tt). That range was set on the first
+cut's gain of 4.74 mV/mV and is kept; the second cut's lower gain lies 0.11
+above its floor.
 
 | Corner | Vref at 0 krad, mV | Change at 10 / 30 / 50 / 100 krad, % | Split shift at 100 krad, % | Vref fall per mV on XMPA, mV/mV |
 |---|---|---|---|---|

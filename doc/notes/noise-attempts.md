@@ -94,5 +94,6 @@ The projections before each run, from the budget note's group sigmas, were
 7.8 mV for attempt 1 (Q1 at four units, the tops' larger area) and about
 6.9 mV for attempts 2 to 4 (the gain from the amplifier's input to Vref down
 from 4.7 to 4.1). No mismatch run was made on attempts 1 to 3. The measured
-figure lies well under the projection, and `make sigma120 VIEW=extracted`
-holds the 120-sample figure (doc/review/sigma120_extracted.txt).
+figure lies well under the projection. `make sigma120 VIEW=extracted` on the
+second cut gives 5.93 mV over 120 of 120 samples with seed 11, 738.2 to
+773.2 mV (doc/review/sigma120_extracted.txt), against the 8 mV aimed at.

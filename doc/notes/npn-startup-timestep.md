@@ -91,7 +91,8 @@ against 11.00 us with the same 749.152 mV.
 ## Runs
 
 On the extracted core with the fix (2026-12-26): `make sigma120 VIEW=extracted`
-ran all 120 samples, 10.20 mV (doc/review/sigma120_extracted.txt), and the two
+ran all 120 samples of the first cut, 10.20 mV (the second cut's record has
+since replaced it in doc/review/sigma120_extracted.txt), and the two
 samples that had stopped (110010 and 110117) give 732.44 and 762.11 mV. `make crossings`, now
 on the extracted core, gave a figure in every run, the testpath run at
 ff_cold_low included, and met every row (doc/review/crossings.txt). `make
@@ -126,3 +127,11 @@ JOBS=2`, and the three fast_hot sets on the 1 ms ramp ran beside them with the
 same `signoff sim` command, two jobs and one; `make startup_mismatch REUSE=1`
 then wrote the record from the finished runs, so the record's minutes do not
 cover them. The twelve sets took about 65 minutes in all.
+
+Since then the decks that power up from a ramp take their options from
+`benches/ramp_options.inc`, which adds the KLU solver, and the power-up deck
+holds 0.05 us instead of 0.02 us (design note "Run time of the sign-off").
+With these `make sigma120 VIEW=extracted` ran all 120 samples of the second
+cut at tt to their figure, 5.93 mV (doc/review/sigma120_extracted.txt). The
+start-up runs above were made with Sparse 1.3 and have not been repeated with
+KLU; the sign-off's startup bench runs with it at every corner.
