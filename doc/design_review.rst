@@ -163,9 +163,10 @@ schematic unless it says extracted.
      - medium
      - None needed: every block met its rows there.
      - ``make crossings``: power, tc, trim, line, psrr, startup, testpath, loop
-       and buffer at six crossing corners, every row met (worst tc 18.99 ppm/C
-       at ff, 125 C, 2.5 V; startup 18.79 us at ss, 125 C, 2.5 V; buffer
-       phase margin 55.1 deg), doc/review/crossings.txt.
+       and buffer at six crossing corners on the extracted second cut, every
+       row met (worst tc 19.06 ppm/C at ff, -40 C, 2.5 V; startup 21.81 us
+       at ss, 125 C, 2.5 V; trim_up 46.58 mV at ss, 125 C, 2.5 V; buffer phase
+       margin 54.5 deg), doc/review/crossings.txt.
    * - F1
      - Start-up under mismatch stopped the simulator: the startup bench at
        slow_cold on 30 samples with other seeds stopped in 2 of 30 runs (10 us
