@@ -1,6 +1,11 @@
 durable-vref trim range and steps
-* Operating point at each code from 0 to 31; the range down and up from code 16,
-* the largest step, and the 7-to-8 and 15-to-16 carries.
+* The core starts from its operating point at code 0, and the code then steps
+* up by one every 15 us, as the tester writes it on a running core. Vref is
+* read over the last 1 us of each code. After a step the loop settles with a
+* time constant near 1.3 us, so 15 us leaves under 1 uV (design note "Run
+* time of the sign-off").
+
+.param hold_us=15
 
 .include cells/vref_top.spice
 .include benches/harness.sp
@@ -9,90 +14,67 @@ XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1
 Vsup vsup 0 DC {vdd}
 Vddd vddd 0 {vddd}
 
-* trim set by the control section, test path off
-Vtrim0 trim0_s 0 0
-Vtrim1 trim1_s 0 0
-Vtrim2 trim2_s 0 0
-Vtrim3 trim3_s 0 0
-Vtrim4 trim4_s 0 0
+* bit k: a square wave of 2^(k+1) holds, 10 ns edges
+Vtrim0 trim0_s 0 PULSE(0 {vddd} {1*hold_us*1u} 10n 10n {1*hold_us*1u-10n} {2*hold_us*1u})
+Vtrim1 trim1_s 0 PULSE(0 {vddd} {2*hold_us*1u} 10n 10n {2*hold_us*1u-10n} {4*hold_us*1u})
+Vtrim2 trim2_s 0 PULSE(0 {vddd} {4*hold_us*1u} 10n 10n {4*hold_us*1u-10n} {8*hold_us*1u})
+Vtrim3 trim3_s 0 PULSE(0 {vddd} {8*hold_us*1u} 10n 10n {8*hold_us*1u-10n} {16*hold_us*1u})
+Vtrim4 trim4_s 0 PULSE(0 {vddd} {16*hold_us*1u} 10n 10n {16*hold_us*1u-10n} {32*hold_us*1u})
+
+* test path off
 Vsel_vref sel_vref_s 0 0
 Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0
 Vbuf_en buf_en_s 0 0
 
+* hold as a node voltage, for the control section
+Vhold_us hold_us 0 {hold_us}
+Rhold_us hold_us 0 1
+
 * rshunt: the ff -40 C operating point does not converge without it (1e12 Ohm, under 1 pA here)
-.option reltol=1e-4 rshunt=1e12
+.option reltol=1e-4 rshunt=1e12 method=gear
+.tran 0.1u {32*hold_us*1u} 0 0.5u
 .control
-op
-set high = $&v(vddd)
-set off = 0
-set stepmax = 0
-set codes_mv = ( )
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let rest = $code
-  let bit = 0
-  while bit < 5
-    let weight = 2 ^ (4 - bit)
-    let level = 0
-    if rest >= weight
-      let level = $high
-      let rest = rest - weight
-    end
-    let index = 4 - bit
-    alter vtrim$&index dc = $&level
-    let bit = bit + 1
-  end
-  op
-  let mv = v(vref) * 1000
-  set codes_mv = ( $codes_mv $&mv )
-  if v(xtop.vb) - v(xtop.ptat) < 0.03
-    set off = 1
-  end
-  if $code > 0
-    let step = abs(mv - $previous)
-    if step > $stepmax
-      set stepmax = $&step
-    end
-  end
-  if $code = 0
-    set v0 = $&mv
-  end
-  if $code = 8
-    set v8 = $&mv
-  end
-  if $code = 16
-    set v16 = $&mv
-  end
-  if $code = 31
-    set v31 = $&mv
-  end
-  if $code = 7
-    set v7 = $&mv
-  end
-  if $code = 15
-    set v15 = $&mv
-  end
-  set previous = $&mv
+save v(vref) v(xtop.vb) v(xtop.ptat) v(hold_us)
+run
+let hold = v(hold_us)[0] * 1e-6
+
+* Vref and the drop across R2 at the end of each code
+let mv = vector(32)
+let on = vector(32)
+let code = 0
+while code < 32
+  let t1 = (code + 1) * hold
+  let t0 = t1 - 1u
+  meas tran level avg v(vref) from=$&t0 to=$&t1
+  meas tran drop avg v(xtop.vb) from=$&t0 to=$&t1
+  meas tran base avg v(xtop.ptat) from=$&t0 to=$&t1
+  let mv[code] = level * 1000
+  let on[code] = drop - base
+  let code = code + 1
 end
-let down_mv = $v16 - $v0
-let up_mv = $v31 - $v16
-let step_max_mv = $stepmax
-let step_7_8_mv = $v8 - $v7
-let step_15_16_mv = $v16 - $v15
-if $off = 0
+
+let steps = abs(mv[1,31] - mv[0,30])
+let step_max_mv = vecmax(steps)
+let down_mv = mv[16] - mv[0]
+let up_mv = mv[31] - mv[16]
+let step_7_8_mv = mv[8] - mv[7]
+let step_15_16_mv = mv[16] - mv[15]
+if vecmin(on) < 0.03
+  echo "core in its zero-current state at some code: no figure"
+else
   echo "down_mv = $&down_mv"
   echo "up_mv = $&up_mv"
   echo "step_max_mv = $&step_max_mv"
   echo "step_7_8_mv = $&step_7_8_mv"
   echo "step_15_16_mv = $&step_15_16_mv"
-else
-  echo "core in its zero-current state at some code: no figure"
 end
 
 * per-code values for the datasheet plot
+set tranplot = $curplot
 setplot new
 compose code start=0 stop=31 step=1
-compose vref_mv values $codes_mv
+let vref_mv = {$tranplot}.mv
 setscale code
 set wr_singlescale
 set wr_vecnames

@@ -42,6 +42,24 @@ over 180 to 200 us (tt, extracted core).
   ramp, and reads Vref over 80 to 100 us; at tt that is 12 uV below the
   reading at 200 us.
 - The select deck holds 0.05 us, as the startup deck does.
+- The trim deck starts the core from its operating point at code 0 and steps
+  the code up by one every 15 us in one transient, as the tester writes it on
+  a running core, reading Vref over the last 1 us of each code. Against the 32
+  operating points it replaces, every code agrees within 0.8 uV at tt and
+  slow_cold. At fast_hot the codes read low by a drift that grows over the
+  run to 23.7 uV at code 31, so down_mv reads 17 uV lower and the largest step
+  1.5 uV lower. A run at the three corners took 130 s a corner against 270 s
+  at tt before.
+- The sequencing and cosim benches, a few long single runs, now come before
+  the tester's thirty samples in signoff/vref.toml. The sign-off starts its
+  runs in the order of the rows, and in the CI run of a16518c these two came
+  last, so over its last 140 s the run kept only three to six of the eight
+  cores busy.
+
+The clean-clone CI run of a16518c, with the first three changes and before the
+last two, took 1975 s: spec 1561 s (11,730 s of run time over the 8 cores,
+the tester's samples 2518 s and the mismatch samples 2253 s the largest),
+faults 198 s and signoff/vref_core.toml 188 s.
 
 ## Tried and not taken
 
@@ -55,6 +73,12 @@ over 180 to 200 us (tt, extracted core).
   70 uV low. After a step the loop settles with a time constant near 1.3 us
   (code 0 to 1 at tt: 1.49 mV of 3.18 after 1 us, within 1 uV after 15 us),
   so a code needs 12 to 15 us; that run would save under a third.
+- The select deck from the operating point instead of a ramp, the select at
+  5 us: it ran in a third of the time, but enabling the buffer with a select
+  then lifted Vref by up to 136.9 mV at slow_cold instead of 98.5. The
+  disabled buffer's floating internal nodes start from the operating point's
+  values instead of the charge that the power-up leaves on them, so the run
+  answers another question, and the deck keeps its ramp.
 - Operating-point options on one trim code at tt: noopiter, gminsteps=1 and
   itl1=400 took 2644 to 3045 Newton iterations, as the default 2745 did;
   gminsteps=0 went to source stepping, which failed.
