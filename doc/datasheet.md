@@ -120,7 +120,7 @@ model, or from the controller's logic runs.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
 |---|---|---|---|---|---|---|
-| Vref, untrimmed | code 16, 27 C | | 749.75 | | mV | power, tt only, extracted core |
+| Vref, untrimmed | code 16, 27 C | | 749.73 | | mV | power, tt only, extracted core |
 | Vref, trimmed | 27 C, code from the trim search | 749.77 (tt) | 749.77 | 750.45 (fast_hot) | mV | tc, extracted core |
 | Untrimmed Vref sigma | code 16, 30 fixed-seed mismatch samples | | 4.98 | | mV | mismatch, tt only, extracted core |
 | Temperature coefficient, box method | -40 to 125 C, trimmed | 8.18 (tt) | 8.18 | 20.58 (slow_cold) | ppm/C | tc, extracted core |
@@ -141,9 +141,9 @@ model, or from the controller's logic runs.
 | Test-path error | atest against the selected node, worst channel | 0.013 (slow_cold) | 0.022 | 0.050 (fast_hot) | mV | testpath, extracted core |
 | Test buffer phase margin | 50 pF and 1 MOhm | 54.9 (fast_hot) | 61.3 | 66.1 (slow_cold) | deg | buffer, extracted core |
 | Vref dip or rise on a select | vref, vbe1 or ptat, buffer already on | 1.84 (slow_cold) | 4.03 | 7.44 (fast_hot) | mV | select, extracted core |
-| Vref back within 0.5 mV | after a select, buffer already on | 0.97 (slow_cold) | 2.23 | 4.00 (fast_hot) | us | select, extracted core |
+| Vref back within 0.5 mV | after a select, buffer already on | 0.97 (slow_cold) | 2.22 | 3.99 (fast_hot) | us | select, extracted core |
 | Vref dip or rise on a select | buffer enabled with the select | 85.3 (tt) | 85.3 | 98.5 (fast_hot) | mV | select, extracted core |
-| Vref back within 0.5 mV | after a select, buffer enabled with it | 7.07 (fast_hot) | 7.32 | 7.88 (slow_cold) | us | select, extracted core |
+| Vref back within 0.5 mV | after a select, buffer enabled with it | 7.09 (fast_hot) | 7.33 | 7.91 (slow_cold) | us | select, extracted core |
 | atest within 0.5 mV of vbe1 | from the update edge that selects vbe1 | 3.7 (slow_cold) | 4.0 | 4.0 (tt) | us | cosim, extracted core with the controller |
 | Vref within 0.5 mV at code 31 | from the update edge that forces it | 3.9 (slow_cold) | 5.2 | 6.4 (fast_hot) | us | cosim, extracted core with the controller |
 | Model against the core | Vref, -40 to 125 C | | 0.133 | | mV | model, tt only, model against extracted core |
@@ -158,7 +158,7 @@ model, or from the controller's logic runs.
 
 | Code | Effect |
 |---|---|
-| 16 | untrimmed default, 749.75 mV at tt (power bench) |
+| 16 | untrimmed default, 749.73 mV at tt (power bench) |
 | 0 | 50.2 to 51.0 mV below code 16 over the three corners (trim bench) |
 | 31 | 47.1 to 47.8 mV above code 16 over the three corners (trim bench) |
 
@@ -228,9 +228,9 @@ nothing and selecting vbe1 or ptat by about 0.1 V. The select bench raises one
 select at a time, with the buffer already on or enabled by the same control
 word, for each of vref, vbe1 and ptat at the three corners. Enabling the buffer
 with the vref select is the largest case: the input pair's channel charge then
-lifts Vref by up to 91.2 mV, and Vref is back within 0.5 mV after at most
-9.38 us (slow_cold). With the buffer already on, no select moves Vref by more
-than 5.3 mV or for longer than 5.6 us. The rows select_dip, select_rise and
+lifts Vref by up to 98.5 mV (fast_hot), and Vref is back within 0.5 mV
+after at most 7.91 us (slow_cold). With the buffer already on, no select moves
+Vref by more than 7.44 mV or for longer than 3.99 us. The rows select_dip, select_rise and
 select_settle hold 150 mV, 150 mV and 10 us. The tester waits 15 us after
 every control word before it reads atest, which leaves 5 us over the rows for
 mismatch and for the crossing corners, where the select bench is not run.
@@ -498,18 +498,13 @@ sign-off run named under Results, and the layout picture by
 ## Results
 
 The figures on this page come from the CI run, `make check` in `.ci/run`, on a
-clean clone of commit 6209557 on 2026-12-26, unless a figure names another
+clean clone of commit b1c9116 on 2026-12-26, unless a figure names another
 run. Every row of the specification was met there, the noise stretch row
-included (299.0 nV/rtHz at fast_hot against 300), except three rows of the
-macro with its controller, whose d_cosim deck had taken cshunt=1e-15 along with
-the power-up decks. The deck no longer sets it, and the cosim figures come from
-a rerun of that bench on the same clone. The planted faults and
-`signoff run signoff/vref_core.toml` were not run to the end in that CI run;
-the drawn core's DRC, LVS and temperature row come from a sign-off run of the
-same core before the commit. A whole CI run of the final commit has not been
-made yet. The README holds the table of rows.
+included (299.0 nV/rtHz at fast_hot against 300), every planted fault was
+caught, and both configurations ended SIGNOFF PASS. The README holds the table
+of rows.
 
 The noise row has the least margin, about 1 nV/rtHz at fast_hot. Untrimmed
-sigma is 4.98 mV over the sign-off's 30 samples. The 120-sample record of
-the first cut (10.20 mV on its extracted core, doc/review/sigma120_extracted.txt)
-has not yet been repeated on the second cut.
+sigma is 4.98 mV over the sign-off's 30 samples and 5.93 mV over 120 samples
+with another seed (`make sigma120 VIEW=extracted`,
+doc/review/sigma120_extracted.txt).

@@ -50,11 +50,13 @@ over 180 to 200 us (tt, extracted core).
   run to 23.7 uV at code 31, so down_mv reads 17 uV lower and the largest step
   1.5 uV lower. A run at the three corners took 130 s a corner against 270 s
   at tt before.
-- The sequencing and cosim benches, a few long single runs, now come before
-  the tester's thirty samples in signoff/vref.toml. The sign-off starts its
-  runs in the order of the rows, and in the CI run of a16518c these two came
-  last, so over its last 140 s the run kept only three to six of the eight
-  cores busy.
+- The rows of the sequencing and cosim benches, a few long single runs, now
+  stand ahead of the select, dose and iref rows in signoff/vref.toml. The
+  sign-off starts the project's own rows' runs in about that order. In the
+  CI run of a16518c these two came last, so over its last 140 s the run kept
+  only three to six of the eight cores busy; in that of b1c9116 they started
+  at 665 and 687 s, before select, dose and iref, and the run ended with the
+  dose and iref runs.
 
 The clean-clone CI run of a16518c, with the first three changes and before the
 last two, took 1975 s: spec 1561 s (11,730 s of run time over the 8 cores,
@@ -82,3 +84,11 @@ faults 198 s and signoff/vref_core.toml 188 s.
 - Operating-point options on one trim code at tt: noopiter, gminsteps=1 and
   itl1=400 took 2644 to 3045 Newton iterations, as the default 2745 did;
   gminsteps=0 went to source stepping, which failed.
+
+## Result
+
+The clean-clone CI run of commit b1c9116 on 2026-12-26 passed in the time
+given in the README's Results: signoff/vref.toml spec 1064 s (8170 s of run
+time over the 8 cores: tester 1776 s, mismatch 1520 s, select 1173 s,
+sequencing 612 s, cosim 449 s, tc 408 s, trim 343 s, startup 339 s) and its
+faults 200 s.
