@@ -10,7 +10,7 @@ durable-vref test buffer loop gain
 
 * vref_top with the inn-atest join opened
 XCORE vdda 0 vg vg vcas vbe1 vb ptat vref iref t0 t1 t2 t3 t4 vref_core
-XSTART vdda 0 vg vcas vb ptat vref_startup
+XSTART vdda 0 vg vcas vb ptat down down_b vref_startup
 XVDET vdda vddd 0 absent vref_vdet
 XLS0 vdda vddd 0 trim0 absent 0 tr0 t0 vref_lshift
 XLS1 vdda vddd 0 trim1 absent 0 tr1 t1 vref_lshift
@@ -21,6 +21,7 @@ XLSV vdda vddd 0 sel_vref absent 0 sv sv_b vref_lshift
 XLSB vdda vddd 0 sel_vbe1 absent 0 sb sb_b vref_lshift
 XLSP vdda vddd 0 sel_ptat absent 0 sp sp_b vref_lshift
 XLSE vdda vddd 0 buf_en absent 0 en en_b vref_lshift
+XLSD vdda vddd 0 pd absent 0 down down_b vref_lshift
 XMUX vdda 0 vref vbe1 ptat sv sv_b sb sb_b sp sp_b bufin vref_mux
 XBUF vdda 0 vg bufin inn atest en en_b vref_buffer
 
@@ -42,6 +43,7 @@ Vsel_vref sel_vref_s 0 {vddd}
 Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0
 Vbuf_en buf_en_s 0 {vddd}
+Vpd pd_s 0 0
 
 * rshunt: the slow_cold operating point does not converge without it (1e12 Ohm, under 4 pA a node)
 .option reltol=1e-4 rshunt=1e12

@@ -8,10 +8,13 @@ durable-vref macro with its test-access controller, tester frames at real edges
 
 .include cells/vref_top.spice
 .include benches/harness.sp
-XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top
+XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en pd vref_top
 
 Vsup vsup 0 PWL(0 0 10u {vdd})
 Vddd vddd 0 PWL(0 0 0.2u {vddd})
+
+* the controller does not drive pd
+Vpd pd_s 0 0
 
 * tester and the chip's static trim pins (code 16)
 .include benches/cosim_frames.inc

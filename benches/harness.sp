@@ -25,3 +25,4 @@ Rsel_vref sel_vref_s sel_vref 1k
 Rsel_vbe1 sel_vbe1_s sel_vbe1 1k
 Rsel_ptat sel_ptat_s sel_ptat 1k
 Rbuf_en buf_en_s buf_en 1k
+Rpd pd_s pd 1k

@@ -3,7 +3,7 @@ durable-vref power-up at code 16
 
 .include cells/vref_top.spice
 .include benches/harness.sp
-XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top
+XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en pd vref_top
 
 Vsup vsup 0 PWL(0 0 10u {vdd})
 Vddd vddd 0 {vddd}
@@ -18,6 +18,7 @@ Vsel_vref sel_vref_s 0 0
 Vsel_vbe1 sel_vbe1_s 0 0
 Vsel_ptat sel_ptat_s 0 0
 Vbuf_en buf_en_s 0 0
+Vpd pd_s 0 0
 
 * options of the decks that power up from a ramp, with their reasons
 .include benches/ramp_options.inc

@@ -13,7 +13,7 @@ durable-vref Vref disturbance as a test channel is selected
 .param buffer_edge=0
 .include cells/vref_top.spice
 .include benches/harness.sp
-XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top
+XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en pd vref_top
 
 Vsup vsup 0 PWL(0 0 10u {vdd})
 Vddd vddd 0 {vddd}
@@ -25,6 +25,7 @@ Vtrim2 trim2_s 0 0
 Vtrim3 trim3_s 0 0
 Vtrim4 trim4_s 0 {vddd}
 Vbuf_en buf_en_s 0 PWL(0 {vddd*(buffer_edge==0)} {edge_us*1u} {vddd*(buffer_edge==0)} {edge_us*1u+1n} {vddd})
+Vpd pd_s 0 0
 
 * one channel selected at edge_us, 1 ns edge
 Vsel_vref sel_vref_s 0 PWL(0 0 {edge_us*1u} 0 {edge_us*1u+1n} {vddd*(channel==0)})

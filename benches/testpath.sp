@@ -4,7 +4,7 @@ durable-vref test path error, each channel in turn
 
 .include cells/vref_top.spice
 .include benches/harness.sp
-XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en vref_top
+XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en pd vref_top
 
 Vsup vsup 0 PWL(0 0 10u {vdd})
 Vddd vddd 0 {vddd}
@@ -16,6 +16,7 @@ Vtrim2 trim2_s 0 0
 Vtrim3 trim3_s 0 0
 Vtrim4 trim4_s 0 {vddd}
 Vbuf_en buf_en_s 0 {vddd}
+Vpd pd_s 0 0
 
 * channels in turn: vref, vbe1, ptat
 Vsel_vref sel_vref_s 0 PWL(0 0 40u 0 40.001u {vddd} 80u {vddd} 80.001u 0)

@@ -1,4 +1,4 @@
-* durable-vref start-up: pulls vg and vcas down until Q2 conducts
+* durable-vref start-up: pulls vg and vcas down until Q2 conducts, holds the core off in power-down
 
 * eight 10 um sections of the kick pull-up
 * 10 um is the longest gate the kit draws; at 0.35 um wide, forty sections give about 0.09 uA
@@ -13,7 +13,7 @@ XP7 p6 gate p7 well sg13_hv_pmos w=0.35u l=10u
 XP8 p7 gate source well sg13_hv_pmos w=0.35u l=10u
 .ends vref_startup_pullup
 
-.subckt vref_startup vdda vss vg vcas vb ptat
+.subckt vref_startup vdda vss vg vcas vb ptat down down_b
 
 * sense tail from vg, a twentieth of the core current: W/L 1/40 against the
 * tops' 12/20, four 10 um sections
@@ -34,14 +34,22 @@ XMNP on dv vss vss sg13_hv_nmos w=1u l=8u
 * without it on pulses high and releases the core in its dead band
 XCON on vss cap_cmim w=8u l=8u
 
-* kick: an always-on pull-up of about 0.1 uA, 400 um of gate in 10 um
-* sections (the kit's longest), so a core in its zero-current state is always
-* pulled out; on high overrides it
-XMK1 kick vss k1 vdda vref_startup_pullup
-XMK2 k1 vss k2 vdda vref_startup_pullup
-XMK3 k2 vss k3 vdda vref_startup_pullup
-XMK4 k3 vss k4 vdda vref_startup_pullup
-XMK5 k4 vss vdda vdda vref_startup_pullup
+* power-down switches, down being pd at vdda level
+XMDG vg down_b vdda vdda sg13_hv_pmos w=1u l=1u $ lifts vg past the amplifier's 4 uA tail within 1 us at slow_cold, off under 30 pA at fast_hot
+XMDK kick down vss vss sg13_hv_nmos w=0.5u l=1u $ small: the kick pull-up is off in power-down, so only leakage to hold
+* The sense tail is off in power-down, so on would keep its charge for
+* milliseconds and hold the kick low after release.
+XMDO on down vss vss sg13_hv_nmos w=0.3u l=5u $ long: off a few pA against the detector's mirror, on it empties on within 0.1 us
+
+* kick: a pull-up of about 0.1 uA, 400 um of gate in 10 um sections (the
+* kit's longest), so a core in its zero-current state is always pulled out; on
+* high overrides it. Its gates are on down, which is at vss while the core runs
+* and at vdda in power-down, where the pull-up must carry nothing.
+XMK1 kick down k1 vdda vref_startup_pullup
+XMK2 k1 down k2 vdda vref_startup_pullup
+XMK3 k2 down k3 vdda vref_startup_pullup
+XMK4 k3 down k4 vdda vref_startup_pullup
+XMK5 k4 down vdda vdda vref_startup_pullup
 XMKN kick on vss vss sg13_hv_nmos w=2u l=1u
 
 * pull-downs: long, so the kick stays a current of a few uA

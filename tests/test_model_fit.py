@@ -497,6 +497,19 @@ def test_model_netlist_drives_every_pin():
         assert f"V{name} {name}_s 0 dc 0" in text
 
 
+def test_port_lists_follow_the_cells():
+    # the macro's own ports, vss on ground; the model has them all but pd
+    top = (ROOT / "cells" / "vref_top.spice").read_text()
+    head = re.search(r"(?ims)^\.subckt\s+vref_top\s+(.*?)\n(?!\+)", top)[1]
+    ports = head.replace("\n+", " ").split()
+    assert macro.TOP_PORTS.split() == ["0" if port == "vss" else port for port in ports]
+    assert macro.MODEL_PORTS.split() == macro.TOP_PORTS.split()[:-1] and ports[-1] == "pd"
+    model = (ROOT / "model" / "vref.va").read_text()
+    pins = re.search(r"module\s+vref\s*\((.*?)\);", model, re.S)[1]
+    assert [pin.strip() for pin in pins.split(",")] == ["vss" if port == "0" else port for port in macro.MODEL_PORTS.split()]
+    assert set(macro.INPUTS) <= set(ports)
+
+
 def test_inputs_by_name():
     assert macro.set_inputs(buf_en=True, sel_ptat=False) == ["alter vbuf_en dc = $&high", "alter vsel_ptat dc = 0"]
     with pytest.raises(ValueError, match="sel_vdd"):

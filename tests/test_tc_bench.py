@@ -41,7 +41,8 @@ def test_netlist_follows_the_bench_conventions(bench):
     assert lines[3].startswith(".include ") and lines[3].endswith("benches/harness.sp")
     assert "Vsup vsup 0 dc {vdd}" in lines
     assert "Vddd vddd 0 {vddd}" in lines
-    assert any(line.startswith("XTOP vdda 0 vddd vref iref atest trim0") and line.endswith(" vref_top") for line in lines)
+    assert any(line.startswith("XTOP vdda 0 vddd vref iref atest trim0") and line.endswith(" buf_en pd vref_top")
+               for line in lines)
     for name in bench.INPUTS:
         assert f"V{name} {name}_s 0 dc 0" in lines
 
@@ -56,7 +57,7 @@ def test_schematic_cells_go_between_the_netlist_and_the_top(bench):
 def test_harness_feeds_every_input_through_1k():
     harness = (ROOT / "benches" / "harness.sp").read_text().split("\n")
     assert "Rsup vsup vdda 1" in harness
-    for name in ("trim0", "trim1", "trim2", "trim3", "trim4", "sel_vref", "sel_vbe1", "sel_ptat", "buf_en"):
+    for name in ("trim0", "trim1", "trim2", "trim3", "trim4", "sel_vref", "sel_vbe1", "sel_ptat", "buf_en", "pd"):
         assert f"R{name} {name}_s {name} 1k" in harness
 
 

@@ -150,7 +150,7 @@ def read_buffer(folder, label):
 
 
 def model_netlist(header, card, name="vref_fit"):
-    """The compiled model on the macro's ports in the shared harness."""
-    lines = macro.harness(header, [], f"NTOP {macro.TOP_PORTS} {name}") + [card, ""]
+    """The compiled model on the macro's ports, pd aside, in the shared harness."""
+    lines = macro.harness(header, [], f"NTOP {macro.MODEL_PORTS} {name}") + [card, ""]
     lines += [f"V{input_name} {input_name}_s 0 dc 0" for input_name in macro.INPUTS]
     return "\n".join(lines)

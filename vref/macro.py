@@ -8,8 +8,10 @@ import numpy as np
 BITS = 5
 CORE_ON_V = 0.030
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-INPUTS = ["trim0", "trim1", "trim2", "trim3", "trim4", "sel_vref", "sel_vbe1", "sel_ptat", "buf_en"]
-TOP_PORTS = "vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en"
+INPUTS = ["trim0", "trim1", "trim2", "trim3", "trim4", "sel_vref", "sel_vbe1", "sel_ptat", "buf_en", "pd"]
+TOP_PORTS = "vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en pd"
+# The model describes the running reference and has no pd pin.
+MODEL_PORTS = "vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en"
 
 
 def required_file(name):

@@ -4,7 +4,7 @@ durable-vref open-loop dead band and start-up release
 * read beside the start-up's release (kick falling through half the supply).
 
 XCORE vdda 0 vamp vg vcas vbe1 vb ptat vref iref vdda vdda vdda vdda 0 vref_core
-XSTART vdda 0 vg vcas vb ptat vref_startup
+XSTART vdda 0 vg vcas vb ptat 0 vdda vref_startup
 XMIL iref iref 0 0 sg13_hv_nmos w=2u l=2u
 
 Vsup vdda 0 DC {vdd}

@@ -5,7 +5,7 @@ durable-vref start-up held on for 20 us, then released
 * with its pair and tail in triode instead.
 
 XCORE vdda 0 vg vg vcas vbe1 vb ptat vref iref vdda vdda vdda vdda 0 vref_core
-XSTART vdda 0 vg vcas vb ptat vref_startup
+XSTART vdda 0 vg vcas vb ptat 0 vdda vref_startup
 XMIL iref iref 0 0 sg13_hv_nmos w=2u l=2u
 Cvref vref 0 5p
 
