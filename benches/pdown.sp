@@ -4,7 +4,7 @@ durable-vref power-down and release from a settled core
 * 10 us, 20 us after pd rose, and stays absent: the detector then forces pd
 * low. The release time counts from pd's fall, or from the start of vddd's
 * fall, to the last sample of Vref outside 1% of its value at the end of the
-* run, 100 us later.
+* run, 60 us later.
 
 .param pulse_us=200 pd_us=40
 .include cells/vref_top.spice
@@ -41,7 +41,7 @@ Rrelease_time release_time 0 1
 .include benches/ramp_options.inc
 .option cshunt=1e-15
 * time step held as in the startup deck on the same ramp
-.tran 0.1u {((pd_us + pulse_us + 20*(pulse_us == 0)) + 100)*1u} 0 0.05u
+.tran 0.1u {((pd_us + pulse_us + 20*(pulse_us == 0)) + 60)*1u} 0 0.05u
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) i(vsup) v(pulse_time) v(pd_time) v(release_time)
 run
