@@ -461,3 +461,33 @@ schematic unless it says extracted.
      - ``make branches``: 26.98 uA at tt, 6.81 uA in branch A, 3.40 in each
        of branch B and the Vref branch, 2.72 in iref, 5.46 in the followers,
        4.07 in the tail (doc/review/branches.txt); the idd row.
+   * - K1
+     - After a power-down the start-up never fires: the detector output (on,
+       about 96 fF) sits above 1 V while the core runs and holds the kick low,
+       and with vg at vdda its own tail is off, so on falls only by
+       subthreshold leakage over milliseconds. At release the kick cannot rise
+       and Vref stays at 0 V. A release bench that holds pd from power-up
+       starts with on at 0 V and hides it.
+     - high
+     - In power-down a long NMOS (0.3 by 5 um) discharges on, from 1.80 V to
+       under 10 mV in 0.05 us at slow_cold, so a release starts from the
+       power-up state.
+     - Rows pd_release and pd_release_20 from a settled core, for pulses of
+       2, 20 and 200 us and for vddd falling while pd is high, at every corner (pdown bench,
+       extracted core): 12.1 to 24.1 us against 50. The planted fault
+       ``tests/faults/pd_no_on_reset.patch`` leaves the discharge out; on a
+       patched copy the 20 us pulse at tt left the core off (no figure), and
+       the sign-off run of ``signoff/vref.toml`` applies it against
+       pd_release_20.
+   * - K2
+     - With the kick held low the always-on kick pull-up would carry its
+       0.09 uA, and the vddd detector draws 30 nA: 0.12 uA against a 100 nA
+       power-down row before any leakage. A fault that frees the kick is
+       masked by K1's stale on.
+     - medium
+     - The kick pull-up's gates go to the shifted pd, at vss while the core
+       runs and at vdda in power-down; the detector's current and the leakage
+       are counted in the row; the planted fault is K1's.
+     - Row pd_current, at most 100 nA at tt: 34.97 nA at tt, 11.69 nA at
+       slow_cold and 57.22 nA at fast_hot, averaged over the last 20 us of a
+       200 us pulse (pdown bench, extracted core).

@@ -32,9 +32,10 @@ The tester's trim procedure is in `vref/tester.py`.
      vbe1          vb        vref       iref ──► sensor bias
        ├─ Q1 x4     ├─ R3      └─ R4 + trim[4:0]
        └─ R1        └─ R2 ─ ptat ─ Q2 x80
-   vbe1, vb ─► PMOS followers ─► NMOS pair ─► vg          vref_startup: pulls vg, vcas down until Q2 conducts
+   vbe1, vb ─► PMOS followers ─► NMOS pair ─► vg          vref_startup: pulls vg, vcas down until Q2 conducts;
+                                                           with pd high lifts vg to vdda (power-down)
    vref | vbe1 | ptat ─► vref_mux ─► vref_buffer ─► atest (tester pin)
-   trim, selects, buf_en (vddd) ─► 9 x vref_lshift ─► vdda   vref_vdet: safe state while vddd is absent
+   trim, selects, buf_en, pd (vddd) ─► 10 x vref_lshift ─► vdda   vref_vdet: safe state while vddd is absent
 ```
 
 ## Ports
@@ -49,9 +50,12 @@ The tester's trim procedure is in `vref/tester.py`.
 | trim[4:0] | in | vddd | trim code, 16 is the untrimmed default |
 | sel_vref, sel_vbe1, sel_ptat | in | vddd | test mux channel, at most one high |
 | buf_en | in | vddd | test buffer enable |
+| pd | in | vddd | power-down, active high: Vref at 0 V, iref off, test path off |
 
-While vddd is absent the macro holds code 16 with the test path off, whatever
-its digital inputs do.
+While vddd is absent the macro holds code 16 with the test path off and runs,
+whatever its digital inputs do (pd included). Powered down it draws 35 nA at
+tt, and Vref is back within 1% 12 to 24 us after pd falls (datasheet,
+Power-down).
 
 The controller's ports, its frame protocol and timing are in the datasheet
 (Test access).

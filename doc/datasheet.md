@@ -75,9 +75,10 @@ The analog macro, vref_top:
 | trim4 to trim0 | in | vddd | trim code, 16 is the untrimmed default |
 | sel_vref, sel_vbe1, sel_ptat | in | vddd | test mux channel, at most one high |
 | buf_en | in | vddd | test buffer enable |
+| pd | in | vddd | power-down, active high |
 
-While vddd is absent the macro holds code 16 with the test path off, whatever
-its digital inputs do.
+While vddd is absent the macro holds code 16 with the test path off and runs,
+whatever its digital inputs do (pd included).
 
 The controller, vref_tac (rtl/vref_tac.sv), sits in the chip's digital logic
 on vddd and drives the macro's digital inputs:
@@ -130,6 +131,8 @@ model, or from the controller's logic runs.
 | Start-up, Vref within 1% | 1 ms ramp | 0 | 0 | 0 | us | startup, extracted core |
 | Noise at Vref | 10 kHz | 249 (slow_cold) | 268 | 299 (fast_hot) | nV/rtHz | noise (.noise), extracted core |
 | Supply current | test buffer off, 3.3 V, 27 C | | 26.98 | | uA | idd, tt only, extracted core |
+| Supply current, powered down | pd high | 11.7 (slow_cold) | 35.0 | 57.2 (fast_hot) | nA | pdown, extracted core |
+| Wake-up, Vref within 1% | from pd's fall, 2 to 200 us pulse | 12.1 (tt) | 12.1 to 13.4 | 16.3 (slow_cold) | us | pdown, extracted core |
 | Error-amplifier loop phase margin | | 76.1 (slow_cold) | 79.0 | 81.8 (fast_hot) | deg | loop, extracted core |
 | iref | 27 C, code 16, diode load | 2.49 (slow_cold) | 2.72 | 3.01 (fast_hot) | uA | iref, extracted core |
 | iref over temperature | -40 to 125 C | 2.45 (slow_cold) | 2.67 to 2.74 | 3.03 (fast_hot) | uA | iref, extracted core |
@@ -249,6 +252,35 @@ code 16 comes through pass-through. From 25 us the tester's lines, driven
 through 1 kOhm with 1 ns edges at vddd, send the key and then the word BF.
 atest then reads vbe1 within 0.041 mV, and Vref rises by
 49.1 to 52.2 mV to code 31 (rows cosim_atest and cosim_trim, three corners).
+
+### Power-down
+
+With pd high, a PMOS in the start-up pulls the mirror gate vg to vdda, which
+turns off the mirror, the amplifier, the start-up's sense tail and the test
+buffer's bias, since all of them are copies on vg. Vref falls to 0 V through
+R4, iref stops and the test path is off. In the same state the start-up holds
+its kick node low, takes its kick pull-up's gates to vdda so that it carries
+nothing, and discharges its detector output, so that the core restarts from
+the power-up state when pd falls. The core itself has no power-down device.
+pd comes through a tenth level shifter, which the vddd detector forces low,
+so a macro whose vddd drops while it is powered down starts again and holds
+code 16.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vdda current with pd high, nA | 34.97 | 11.69 | 57.22 |
+| Vref within 1% after pd falls, 2 / 20 / 200 us pulse, us | 12.1 / 12.8 / 13.4 | 14.2 / 15.6 / 16.3 | 13.9 / 14.3 / 14.8 |
+| Vref within 1% after vddd starts to fall with pd high, us | 19.6 | 24.1 | 22.3 |
+
+These come from the pdown bench (`signoff sim signoff/vref.toml pdown`,
+extracted core, the other blocks from their schematics), run before the deck's
+tail after the release was cut from 100 to 60 us. The current is averaged over
+the last 20 us of a 200 us pulse and includes the vddd detector's 30 nA. At
+the end of a 2 us pulse Vref has fallen only to 351 to 390 mV. The rows of the
+project's own are pd_current (at most 100 nA at tt), and pd_release and
+pd_release_20 (at most 50 us for every case and corner, the 20 us pulse in a
+row of its own). The planted fault that leaves out the detector output's
+discharge must fail pd_release_20.
 
 ### Power sequencing
 
