@@ -1,10 +1,11 @@
-"""The production tester's trim procedure at 27 C."""
+"""The production tester's procedures: the trim at 27 C and the die temperature."""
 
 import math
 import numbers
 from dataclasses import dataclass
 
 from vref import trim
+from vref.model_fit import BOLTZMANN_OVER_Q, CELSIUS_ZERO
 
 TARGET_MV = 750.0
 BITS = 5
@@ -30,11 +31,14 @@ class Result:
     vbe1_mv: float
 
 
-def _checked(read, channel, code):
-    value = read(channel, code)
+def _millivolts(value, what):
     if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
-        raise GarbledReading(f"reading of {channel} at code {code} is {value!r}")
+        raise GarbledReading(f"{what} is {value!r}")
     return float(value)
+
+
+def _checked(read, channel, code):
+    return _millivolts(read(channel, code), f"reading of {channel} at code {code}")
 
 
 def run(read, target_mv=TARGET_MV, bits=BITS, window_mv=VBE1_WINDOW_MV):
@@ -74,3 +78,98 @@ def run(read, target_mv=TARGET_MV, bits=BITS, window_mv=VBE1_WINDOW_MV):
     except ValueError as error:
         raise Rejected(f"Vref cannot be trimmed to {target_mv} mV: {error}") from error
     return Result(code, vref, vbe1)
+
+
+# die temperature
+
+CALIBRATION_C = 27.0
+
+# neff_tc of the model bench's dVBE fit at tt, from `signoff sim
+# signoff/vref.toml model --corner tt` on commit b1c9116 with the extracted
+# core (neff0 42.871, residual 0.067 mV). A tester does not know a die's
+# corner, so every die takes the typical value.
+CURVATURE = 0.21878
+CURVATURE_LIMIT = 0.5
+
+# N read 38.3 to 46.9 over the die-temperature bench's 30 samples at tt
+# (sigma 4.5%, mostly Q1's four units), so 30 to 60 lies beyond six sigma.
+# Such a die reads dVBE within 67 to 143 mV over -40 to 125 C, and the dVBE
+# window leaves some 20 K beyond either end.
+RATIO_WINDOW = (30.0, 60.0)
+DVBE_WINDOW_MV = (60.0, 150.0)
+
+
+@dataclass(frozen=True)
+class Calibration:
+    temp_c: float
+    log_ratio: float
+    curvature: float
+
+
+def _argument(value, name):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _thermal_voltage_mv(temp_c):
+    return 1e3 * BOLTZMANN_OVER_Q * (temp_c + CELSIUS_ZERO)
+
+
+def _dvbe(read, window_mv):
+    low, high = window_mv
+    if not low < high:
+        raise ValueError(f"the dVBE window {window_mv} is empty")
+    vbe1 = _millivolts(read("vbe1"), "reading of vbe1")
+    ptat = _millivolts(read("ptat"), "reading of ptat")
+    dvbe = vbe1 - ptat
+    if not low <= dvbe <= high:
+        raise Rejected(f"vbe1 less ptat reads {dvbe:.2f} mV, outside {low:g} to {high:g} mV: "
+                       "the channels are swapped or the core is not running")
+    return dvbe
+
+
+def calibrate(read, temp_c=CALIBRATION_C, curvature=CURVATURE, window_mv=DVBE_WINDOW_MV):
+    """N of one die from its reading at a known temperature.
+
+    read(channel) returns atest in mV with the buffer on and the channel
+    ("vbe1" or "ptat") selected. The tester reads vbe1 and then ptat, and
+    their difference is dVBE, in which the buffer's offset cancels. At the
+    calibration temperature T0 the curvature term is zero, so ln N = dVBE/VT0.
+    The curvature c belongs to T0; the design value is the model's, whose fit
+    is taken about 27 C.
+    """
+    temp_c = _argument(temp_c, "the calibration temperature")
+    if temp_c <= -CELSIUS_ZERO:
+        raise ValueError(f"a calibration at {temp_c} C lies at or below absolute zero")
+    curvature = _argument(curvature, "the curvature")
+    if abs(curvature) > CURVATURE_LIMIT:
+        raise ValueError(f"a curvature of {curvature} lies beyond {CURVATURE_LIMIT} either way")
+
+    dvbe = _dvbe(read, window_mv)
+    log_ratio = dvbe / _thermal_voltage_mv(temp_c)
+    low, high = RATIO_WINDOW
+    if not math.log(low) <= log_ratio <= math.log(high):
+        raise Rejected(f"N reads {math.exp(log_ratio):.2f} at {temp_c:g} C, outside {low:g} to {high:g}")
+    return Calibration(temp_c, log_ratio, curvature)
+
+
+def die_temperature(read, calibration, window_mv=DVBE_WINDOW_MV):
+    """The die's temperature in C from one reading of vbe1 and ptat.
+
+    With x = T/T0 in kelvin, the reading obeys dVBE/VT0 = x (ln N + c (x - 1)),
+    so c x^2 + (ln N - c) x - dVBE/VT0 = 0. The root on the rising branch is
+    taken in a form that holds at c = 0 too, where it is the plain PTAT slope
+    x = dVBE/dVBE0.
+    """
+    if not isinstance(calibration, Calibration):
+        raise ValueError(f"{calibration!r} is not a calibration")
+    dvbe = _dvbe(read, window_mv)
+    ratio = dvbe / _thermal_voltage_mv(calibration.temp_c)
+    linear = calibration.log_ratio - calibration.curvature
+    discriminant = linear ** 2 + 4 * calibration.curvature * ratio
+    if discriminant < 0:
+        raise Rejected(f"vbe1 less ptat reads {dvbe:.2f} mV, which the fitted form with c = "
+                       f"{calibration.curvature:g} reaches at no temperature")
+    scale = 2 * ratio / (linear + math.sqrt(discriminant))
+    return (calibration.temp_c + CELSIUS_ZERO) * scale - CELSIUS_ZERO
