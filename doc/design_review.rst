@@ -491,3 +491,23 @@ schematic unless it says extracted.
      - Row pd_current, at most 100 nA at tt: 34.97 nA at tt, 11.69 nA at
        slow_cold and 57.22 nA at fast_hot, averaged over the last 20 us of a
        200 us pulse (pdown bench, extracted core).
+   * - K3
+     - dVBE is not proportional to absolute temperature, so a slope set at
+       27 C alone reads several kelvin off at the ends with no mismatch at all.
+       The review's figures (N 21.469, c 0.1549, 6.6 K at 125 C) are the first
+       cut's; on the second cut's extracted core the model bench's fit at tt
+       gives N 42.871 and c 0.21878, and the plain slope reads 7.71 K high at
+       125 C and 3.11 K low at -40 C (dietemp bench, tt).
+     - high
+     - The procedure in vref/tester.py takes ln N from the die's reading at
+       27 C and solves the fitted form for T with one design value of c from
+       the typical corner's block runs; the rows hold 1 K, the aim, and the
+       datasheet states that Q2 runs below the card's VBE range above about
+       -15 C.
+     - Rows dietemp (10 mismatch samples at tt) and dietemp_corners
+       (slow_cold and fast_hot), at most 1 K (dietemp bench, extracted core):
+       0.11 to 0.41 K over 30 samples and 0.10 to 0.18 K at the three corners
+       in its ``signoff sim`` runs. ``tests/test_dietemp.py`` holds the
+       procedure's known-answer tests: a factor of 2 in c, VT, the root or
+       dVBE, swapped channels, a wrong T0 and garbled or missing readings each
+       fail one of them.

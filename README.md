@@ -22,7 +22,9 @@ in SystemVerilog (`rtl/vref_tac.sv`, taken through the kit's OpenROAD flow by
 `flow/`) lets the production tester unlock the test path with a key, pick a
 channel and override the trim, and a Verilog-A model (`model/vref.va`) gives
 Vref(T, VDD, trim) from parameters fitted to block runs of the extracted core.
-The tester's trim procedure is in `vref/tester.py`.
+The tester's trim procedure is in `vref/tester.py`, with the reading of the die
+temperature through the test path (within 0.41 K from -40 to 125 C over 30
+mismatch samples after a calibration at 27 C; datasheet, Die temperature).
 
 ```
  vdda ─┬────────────┬──────────┬──────────┬──────────┬──────────────┐
@@ -80,8 +82,9 @@ are the project's own, not rows of the specification: the tester at typical
 (which the planted buffer fault must fail) and on each sample's own macro at
 the code its procedure picked, the kick and settling after a select of each
 channel, the drift under an assumed total dose and its known-answer
-sensitivity, the power-up with vddd absent, iref, and the macro with its
-controller in d_cosim.
+sensitivity, the power-up with vddd absent, iref, the macro with its
+controller in d_cosim, the supply current in power-down and the release from
+it, and the die temperature read through the test path.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -142,11 +145,12 @@ another seed (`make sigma120 VIEW=extracted`) the untrimmed sigma is 5.93 mV,
 (`make crossings`, extracted core) every row is met, the slowest start-up
 taking 21.8 us at ss, 125 C and 2.5 V (doc/review/crossings.txt).
 
-The four planted faults of the macro were caught in the same run: the
+The five planted faults of the macro were caught in the same run: the
 start-up whose pull-down on vg never conducts fails startup, the start-up with its vcas
 pull-down held on fails startup, the test buffer's input
-pair drawn unequal fails tester_typical, and the controller that compares the
-key on the first frame only fails tac_bench.
+pair drawn unequal fails tester_typical, the controller that compares the
+key on the first frame only fails tac_bench, and the power-down that leaves the
+start-up's detector output charged fails pd_release_20.
 
 The drawn core alone (`signoff run signoff/vref_core.toml`, same CI run) ends
 SIGNOFF PASS: no DRC error in the kit's deck, an LVS match, its planted layout

@@ -331,6 +331,44 @@ codes from 4 to 22. At tt without mismatch both lie 0.57 mV away (row
 tester_typical). These figures come from the CI run of the Results
 section (extracted core).
 
+### Die temperature
+
+The tester can also read the die temperature through the test path. With the
+buffer on it reads atest with vbe1 selected and then with ptat selected, and
+takes dVBE as the first less the second, so the buffer's offset cancels as in
+the trim. dVBE follows
+
+    dVBE = VT (ln N + c (T/T0 - 1))
+
+with T0 the calibration temperature. At 27 C the tester takes ln N = dVBE/VT
+from the die's own reading, which removes the spread of the effective density
+ratio N (38.3 to 46.9 over 30 mismatch samples, worth -8.9 to +7.1 K without
+calibration). Every later reading is solved for T with one design value of
+the curvature, c = 0.21878, the model bench's dVBE fit at tt on the extracted
+core, since a production tester does not know a die's corner. The procedure is
+`die_temperature` in vref/tester.py. It rejects a dVBE outside 60 to 150 mV
+(channels swapped, or a dead core), an N outside 30 to 60 at calibration, and
+a reading that the form reaches at no temperature.
+
+| Case | Worst error, design c (K) | Worst error, c = 0 (K) | c of the run's own readings |
+|---|---|---|---|
+| tt | 0.13 | 7.71 | 0.2227 |
+| slow_cold, 2.5 V | 0.18 | 7.77 | 0.2241 |
+| fast_hot, 3.6 V | 0.10 | 7.66 | 0.2218 |
+| tt, 30 mismatch samples | 0.11 to 0.41 | 7.36 to 7.98 | 0.2096 to 0.2338 |
+
+The errors are the worst of the readings at -40, 85 and 125 C after the
+calibration at 27 C (dietemp bench, DC runs of the macro through the buffer,
+extracted core; `signoff sim` runs of 2026-12-26, the samples with the
+sign-off's seeds). Over the 30 samples the error at 125 C has a mean of
++0.13 K and a sigma of 0.17 K. The plain one-point slope (c = 0) reads up to
+7.7 K high at 125 C, which is why the curvature term is there. The rows of the
+project's own are dietemp (10 samples at tt) and dietemp_corners (slow_cold
+and fast_hot), each at most 1 K. The tester's own temperature error at the
+calibration is not included and grows by T/T0 at the later readings. Q2 runs
+below the npn13G2 card's stated VBE range above about -15 C, so c comes from
+an extrapolation of the kit's model.
+
 ## Model
 
 model/vref.va is a Verilog-A model of the macro, compiled with OpenVAF by
