@@ -43,7 +43,7 @@ Rrelease_time release_time 0 1
 * time step held as in the startup deck on the same ramp
 .tran 0.1u {((pd_us + pulse_us + 20*(pulse_us == 0)) + 60)*1u} 0 0.05u
 .control
-save v(vref) v(xtop.vb) v(xtop.ptat) i(vsup) v(pulse_time) v(pd_time) v(release_time)
+save v(vref) v(pd) v(xtop.vb) v(xtop.ptat) i(vsup) v(pulse_time) v(pd_time) v(release_time)
 run
 
 define wint(x, a, b) integ(x*(time ge a)*(time le b))[length(time)-1]
@@ -85,5 +85,10 @@ if on_before > 0.03 and core_on > 0.03
 else
   echo "core not running before pd rose (drop across R2 $&on_before V) or at the end (drop $&core_on V): no figure"
 end
+
+* waveforms for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata pdown_wave.txt v(vref) v(pd)
 .endc
 .end

@@ -1,8 +1,8 @@
-"""Writes doc/vref_temperature.png, vref_trim.png, vref_startup.png, vref_psrr.png and vref_model.png from the last `signoff run signoff/vref.toml` (extracted core).
+"""Writes doc/vref_temperature.png, vref_trim.png, vref_startup.png, vref_psrr.png, vref_model.png and vref_release.png from the last `signoff run signoff/vref.toml` (extracted core).
 
 Run from the project root after the sign-off run: python3 doc/plots.py
 While designing, --sim reads the single-bench runs of `signoff sim signoff/vref.toml BENCH`
-instead, and plot names on the command line (temperature, trim, startup, psrr, model) limit
+instead, and plot names on the command line (temperature, trim, startup, psrr, model, release) limit
 it to those.
 """
 import argparse
@@ -146,7 +146,28 @@ def model(run, out):
     save(drawing, out / "vref_model.png")
 
 
-PLOTS = {"temperature": temperature, "trim": trim, "startup": startup, "psrr": psrr, "model": model}
+def release(run, out):
+    # pd rises at 40 us and falls 20 us later in the deck
+    falls_us = 60.0
+    waves = {corner: run.table("pdown", corner, "pdown_wave.txt", pulse_us=20) for corner in CORNERS}
+    drawing, axes = figure(run, "pdown", "Release from a 20 us power-down at code 16, three corners (extracted core)")
+    for corner, table in waves.items():
+        time = table[:, 0] * 1e6 - falls_us
+        shown = time >= -30
+        axes.plot(time[shown], table[shown, 1] * 1e3, color=COLOURS[corner], label=f"{LABELS[corner]}, {TEMPS[corner]}")
+    pd = waves["tt"]
+    time = pd[:, 0] * 1e6 - falls_us
+    shown = time >= -30
+    axes.plot(time[shown], pd[shown, 2] / pd[:, 2].max() * 100, color="0.5", linestyle="--", linewidth=0.8,
+              label="pd (high drawn at 100 mV)")
+    axes.set_xlabel("time from pd's fall (us)")
+    axes.set_ylabel("Vref (mV)")
+    axes.legend(fontsize=7, loc="center right")
+    save(drawing, out / "vref_release.png")
+
+
+PLOTS = {"temperature": temperature, "trim": trim, "startup": startup, "psrr": psrr, "model": model,
+         "release": release}
 
 
 def main():

@@ -282,6 +282,13 @@ pd_release_20 (at most 50 us for every case and corner, the 20 us pulse in a
 row of its own). The planted fault that leaves out the detector output's
 discharge must fail pd_release_20.
 
+![Release from power-down](vref_release.png)
+
+Vref through a 20 us power-down and its release at the three corners (pdown
+bench at pulse_us = 20, `signoff sim signoff/vref.toml pdown`, extracted core,
+run on 2026-12-26 after the CI run under Results, on the deck that writes the
+waveform). At release the start-up kicks the core as at power-up.
+
 ### Power sequencing
 
 While vddd is absent, a detector on vdda forces code 16, every select low and
