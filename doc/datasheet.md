@@ -124,7 +124,7 @@ model, or from the controller's logic runs.
 | Vref, untrimmed | code 16, 27 C | | 749.73 | | mV | power, tt only, extracted core |
 | Vref, trimmed | 27 C, code from the trim search | 749.77 (tt) | 749.77 | 750.45 (fast_hot) | mV | tc, extracted core |
 | Untrimmed Vref sigma | code 16, 30 fixed-seed mismatch samples | | 4.98 | | mV | mismatch, tt only, extracted core |
-| Temperature coefficient, box method | -40 to 125 C, trimmed | 8.18 (tt) | 8.18 | 20.58 (slow_cold) | ppm/C | tc, extracted core |
+| Temperature coefficient, box method | -40 to 125 C, trimmed | 8.19 (tt) | 8.19 | 20.57 (slow_cold) | ppm/C | tc, extracted core |
 | Line regulation | vdda 2.5 to 3.6 V, at -40 C and 125 C | 0.092 (slow_cold, 125 C) | 0.391 (-40 C) | 0.417 (slow_cold, -40 C) | mV | line, extracted core |
 | Supply rejection | 10 kHz | 50.3 (slow_cold) | 50.9 | 50.9 (tt) | dB | psrr, extracted core |
 | Start-up, Vref within 1% | from vdda at 2.5 V, 10 us ramp | 14.1 (tt) | 14.1 | 15.6 (fast_hot) | us | startup, extracted core |
@@ -149,7 +149,7 @@ model, or from the controller's logic runs.
 | Vref back within 0.5 mV | after a select, buffer enabled with it | 7.09 (fast_hot) | 7.33 | 7.91 (slow_cold) | us | select, extracted core |
 | atest within 0.5 mV of vbe1 | from the update edge that selects vbe1 | 3.7 (slow_cold) | 4.0 | 4.0 (tt) | us | cosim, extracted core with the controller |
 | Vref within 0.5 mV at code 31 | from the update edge that forces it | 3.9 (slow_cold) | 5.2 | 6.4 (fast_hot) | us | cosim, extracted core with the controller |
-| Model against the core | Vref, -40 to 125 C | | 0.133 | | mV | model, tt only, model against extracted core |
+| Model against the core | Vref, -40 to 125 C | | 0.132 | | mV | model, tt only, model against extracted core |
 | Trimmed Vref from 750 mV, after the tester's procedure | 30 mismatch samples | 0.004 | 0.57 (no mismatch) | 2.35 | mV | tester, tt, model of each sample |
 | Trimmed Vref from 750 mV, each sample's macro at its picked code | 30 mismatch samples | 0.0007 | 0.57 (no mismatch) | 2.31 | mV | tester, tt, extracted core |
 | Vref change under total dose | up to 100 krad(SiO2), assumed common shift | 5.6e-7 (fast_hot) | 9.4e-7 | 4.5e-6 (slow_cold) | % | dose, extracted core |
@@ -272,9 +272,8 @@ code 16.
 | Vref within 1% after pd falls, 2 / 20 / 200 us pulse, us | 12.1 / 12.8 / 13.4 | 14.2 / 15.6 / 16.3 | 13.9 / 14.3 / 14.8 |
 | Vref within 1% after vddd starts to fall with pd high, us | 19.6 | 24.1 | 22.3 |
 
-These come from the pdown bench (`signoff sim signoff/vref.toml pdown`,
-extracted core, the other blocks from their schematics), run before the deck's
-tail after the release was cut from 100 to 60 us. The current is averaged over
+These come from the pdown bench of the CI run under Results (extracted core,
+the other blocks from their schematics). The current is averaged over
 the last 20 us of a 200 us pulse and includes the vddd detector's 30 nA. At
 the end of a 2 us pulse Vref has fallen only to 351 to 390 mV. The rows of the
 project's own are pd_current (at most 100 nA at tt), and pd_release and
@@ -285,9 +284,8 @@ discharge must fail pd_release_20.
 ![Release from power-down](vref_release.png)
 
 Vref through a 20 us power-down and its release at the three corners (pdown
-bench at pulse_us = 20, `signoff sim signoff/vref.toml pdown`, extracted core,
-run on 2026-12-26 after the CI run under Results, on the deck that writes the
-waveform). At release the start-up kicks the core as at power-up.
+bench at pulse_us = 20, extracted core). At release the start-up kicks the
+core as at power-up.
 
 ### Power sequencing
 
@@ -329,12 +327,12 @@ amplifier offset from a run of that sample's macro (extracted core) at 27 C,
 and the buffer's offset at the vbe1 and vref levels from the same run. The
 mismatch of the output mirror and of R4 against R2 and R3 shows in no node
 voltage, so the bench sets the model's out_ratio to the ratio of the sample's
-circuit Vref to its model's at code 16 (0.9912 to 1.0087 over the 30 samples),
+circuit Vref to its model's at code 16 (0.9959 to 1.0037 over the 30 samples),
 and the model's untrimmed Vref then equals the circuit's. The code that the
 procedure picks is then set on the sample's own macro. The trimmed Vref of the
-model lies within 2.35 mV of 750 mV in every sample (row tester, at most 5 mV),
-and that of the macro within 2.31 mV (row tester_circuit, at most 5 mV), with
-codes from 4 to 22. At tt without mismatch both lie 0.57 mV away (row
+model lies within 2.26 mV of 750 mV in every sample (row tester, at most 5 mV),
+and that of the macro within 2.26 mV (row tester_circuit, at most 5 mV), with
+codes from 13 to 20. At tt without mismatch both lie 0.23 mV away (row
 tester_typical). These figures come from the CI run of the Results
 section (extracted core).
 
@@ -359,16 +357,20 @@ a reading that the form reaches at no temperature.
 
 | Case | Worst error, design c (K) | Worst error, c = 0 (K) | c of the run's own readings |
 |---|---|---|---|
-| tt | 0.13 | 7.71 | 0.2227 |
+| tt, no mismatch | 0.13 | 7.71 | 0.2227 |
 | slow_cold, 2.5 V | 0.18 | 7.77 | 0.2241 |
 | fast_hot, 3.6 V | 0.10 | 7.66 | 0.2218 |
+| tt, the sign-off's 10 mismatch samples | 0.14 to 0.35 | 7.51 to 7.98 | 0.2105 to 0.2320 |
 | tt, 30 mismatch samples | 0.11 to 0.41 | 7.36 to 7.98 | 0.2096 to 0.2338 |
 
 The errors are the worst of the readings at -40, 85 and 125 C after the
 calibration at 27 C (dietemp bench, DC runs of the macro through the buffer,
-extracted core; `signoff sim` runs of 2026-12-26, the samples with the
-sign-off's seeds). Over the 30 samples the error at 125 C has a mean of
-+0.13 K and a sigma of 0.17 K. The plain one-point slope (c = 0) reads up to
+extracted core). The corners and the 10 samples come from the CI run under
+Results; tt without mismatch and the 30 samples (the sign-off's seeds 1 to
+30) from `signoff sim signoff/vref.toml dietemp` runs made before the pd
+port was added, on the same core.
+Over the 30 samples the error at 125 C has a mean of +0.13 K and a sigma of
+0.17 K. The plain one-point slope (c = 0) reads up to
 7.7 K high at 125 C, which is why the curvature term is there. The rows of the
 project's own are dietemp (10 samples at tt) and dietemp_corners (slow_cold
 and fast_hot), each at most 1 K. The tester's own temperature error at the
@@ -419,7 +421,7 @@ vbe1 and vref levels. At tt it gives:
 vg0 and eta are effective values. They absorb the temperature dependence of
 Q1's own bias current, which falls with temperature as iref does, so vg0 is not
 the band gap of silicon. Over -40 to 125 C at tt the model follows the
-extracted core's Vref within 0.133 mV (row model, at most 2 mV).
+extracted core's Vref within 0.132 mV (row model, at most 2 mV).
 
 ![Model against the extracted core](vref_model.png)
 
@@ -575,7 +577,7 @@ sign-off run named under Results, and the layout picture by
 ## Results
 
 The figures on this page come from the CI run, `make check` in `.ci/run`, on a
-clean clone of commit b1c9116 on 2026-12-26, unless a figure names another
+clean clone of commit cd73f98 on 2026-12-26, unless a figure names another
 run. Every row of the specification was met there, the noise stretch row
 included (299.0 nV/rtHz at fast_hot against 300), every planted fault was
 caught, and both configurations ended SIGNOFF PASS. The README holds the table

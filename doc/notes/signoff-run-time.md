@@ -92,3 +92,15 @@ given in the README's Results: signoff/vref.toml spec 1064 s (8170 s of run
 time over the 8 cores: tester 1776 s, mismatch 1520 s, select 1173 s,
 sequencing 612 s, cosim 449 s, tc 408 s, trim 343 s, startup 339 s) and its
 faults 200 s.
+
+## With the power-down and die-temperature benches
+
+The clean-clone CI run of commit cd73f98 (power-down and die temperature
+added) passed in 2171 s, over the 30-minute aim again: spec 1544 s, faults
+396 s, signoff/vref_core.toml 207 s. Over the 8 cores the spec's runs took
+12,150 s: the new pdown bench 1420 s (twelve runs, the 200 us pulse the
+longest) and dietemp 815 s (twelve runs of two operating points each), and
+the other benches about 1800 s more than in the run of b1c9116 (tester 2335 s
+against 1776 s, mismatch 1967 s against 1520 s), which the tenth level
+shifter alone does not explain. The faults took twice as long. This is not
+solved yet.
