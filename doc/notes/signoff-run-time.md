@@ -100,7 +100,7 @@ added) passed in 2171 s, over the 30-minute aim again: spec 1544 s, faults
 396 s, signoff/vref_core.toml 207 s. Over the 8 cores the spec's runs took
 12,150 s: the new pdown bench 1420 s (twelve runs, the 200 us pulse the
 longest) and dietemp 815 s (twelve runs of two operating points each), and
-the other benches about 1800 s more than in the run of b1c9116 (tester 2335 s
+the other benches about 1700 s more than in the run of b1c9116 (tester 2335 s
 against 1776 s, mismatch 1967 s against 1520 s), which the tenth level
 shifter alone does not explain. The faults took twice as long. This is not
 solved yet.
