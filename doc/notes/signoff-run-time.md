@@ -104,3 +104,10 @@ the other benches about 1700 s more than in the run of b1c9116 (tester 2335 s
 against 1776 s, mismatch 1967 s against 1520 s), which the tenth level
 shifter alone does not explain. The faults took twice as long. This is not
 solved yet.
+
+One lever measured since: KLU in the command benches' decks (the option line
+of vref/macro.py). With it the tester bench at tt (30 samples and the typical
+run, eight at a time) met its three rows with the same figures as the CI run
+of cd73f98 (2.263 mV worst, 0.2308 mV typical) in 1690 s of run time, against
+2335 s in that CI run under a similar load. The tc, model, dose and dietemp
+benches have not been run with it, so it is not taken yet.
