@@ -31,8 +31,12 @@ class Result:
     vbe1_mv: float
 
 
+def _finite(value):
+    return not isinstance(value, bool) and isinstance(value, numbers.Real) and math.isfinite(value)
+
+
 def _millivolts(value, what):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+    if not _finite(value):
         raise GarbledReading(f"{what} is {value!r}")
     return float(value)
 
@@ -59,7 +63,7 @@ def run(read, target_mv=TARGET_MV, bits=BITS, window_mv=VBE1_WINDOW_MV):
     """
     if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
         raise ValueError(f"bits must be a positive integer, got {bits!r}")
-    if isinstance(target_mv, bool) or not isinstance(target_mv, numbers.Real) or not math.isfinite(target_mv):
+    if not _finite(target_mv):
         raise ValueError(f"target must be a finite number of mV, got {target_mv!r}")
     low, high = window_mv
     if not low < high:
@@ -107,7 +111,7 @@ class Calibration:
 
 
 def _argument(value, name):
-    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+    if not _finite(value):
         raise ValueError(f"{name} must be a finite number, got {value!r}")
     return float(value)
 
