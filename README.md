@@ -24,7 +24,9 @@ channel and override the trim, and a Verilog-A model (`model/vref.va`) gives
 Vref(T, VDD, trim) from parameters fitted to block runs of the extracted core.
 The tester's trim procedure is in `vref/tester.py`, with the reading of the die
 temperature through the test path (within 0.41 K from -40 to 125 C over 30
-mismatch samples after a calibration at 27 C; datasheet, Die temperature).
+mismatch samples, all 30 with a figure, after a calibration at 27 C;
+dietemp bench run with `signoff sim`, extracted core; datasheet, Die
+temperature).
 
 ```
  vdda ─┬────────────┬──────────┬──────────┬──────────┬──────────────┐

@@ -360,7 +360,7 @@ a reading that the form reaches at no temperature.
 | tt, no mismatch | 0.13 | 7.71 | 0.2227 |
 | slow_cold, 2.5 V | 0.18 | 7.77 | 0.2241 |
 | fast_hot, 3.6 V | 0.10 | 7.66 | 0.2218 |
-| tt, the sign-off's 10 mismatch samples | 0.14 to 0.35 | 7.51 to 7.98 | 0.2105 to 0.2320 |
+| tt, the sign-off's 10 mismatch samples, 10 of 10 with a figure | 0.14 to 0.35 | 7.51 to 7.98 | 0.2105 to 0.2320 |
 | tt, 30 mismatch samples | 0.11 to 0.41 | 7.36 to 7.98 | 0.2096 to 0.2338 |
 
 The errors are the worst of the readings at -40, 85 and 125 C after the
@@ -369,7 +369,7 @@ extracted core). The corners and the 10 samples come from the CI run under
 Results; tt without mismatch and the 30 samples (the sign-off's seeds 1 to
 30) from `signoff sim signoff/vref.toml dietemp` runs made before the pd
 port was added, on the same core.
-Over the 30 samples the error at 125 C has a mean of +0.13 K and a sigma of
+All 30 samples gave their figure. Over them the error at 125 C has a mean of +0.13 K and a sigma of
 0.17 K. The plain one-point slope (c = 0) reads up to
 7.7 K high at 125 C, which is why the curvature term is there. The rows of the
 project's own are dietemp (10 samples at tt) and dietemp_corners (slow_cold
