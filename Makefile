@@ -58,11 +58,17 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, and the logs are
+# then printed whole, one after the other. The core's configuration, a few
+# minutes, would otherwise wait for signoff/vref.toml, whose faults leave cores
+# idle (design note "Run time of the sign-off").
 signoff:
-	@mkdir -p build; status=0; \
+	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config | tee build/signoff.$$(basename $$config .toml).log || status=1; \
+	  $(SIGNOFF) run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff.$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

@@ -1,17 +1,17 @@
 durable-vref power-down and release from a settled core
-* The core powers up from a 10 us ramp and runs until pd rises at pd_us. pd
-* falls pulse_us later. With pulse_us = 0, pd stays high and vddd falls over
-* 10 us, 20 us after pd rose, and stays absent: the detector then forces pd
-* low. The release time counts from pd's fall, or from the start of vddd's
-* fall, to the last sample of Vref outside 1% of its value at the end of the
-* run, 60 us later.
+* The core starts from its operating point at code 16, settled, and runs
+* until pd rises at pd_us. pd falls pulse_us later. With pulse_us = 0, pd
+* stays high and vddd falls over 10 us, 20 us after pd rose, and stays absent:
+* the detector then forces pd low. The release time counts from pd's fall, or
+* from the start of vddd's fall, to the last sample of Vref outside 1% of its
+* value at the end of the run, 60 us later.
 
-.param pulse_us=200 pd_us=40
+.param pulse_us=200 pd_us=5
 .include cells/vref_top.spice
 .include benches/harness.sp
 XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en pd vref_top
 
-Vsup vsup 0 PWL(0 0 10u {vdd})
+Vsup vsup 0 DC {vdd}
 Vddd vddd 0 PWL(0 {vddd} {(pd_us + pulse_us + 20*(pulse_us == 0))*1u} {vddd} {((pd_us + pulse_us + 20*(pulse_us == 0)) + 10)*1u} {vddd*(pulse_us > 0)})
 
 * code 16, test path off
@@ -37,10 +37,11 @@ Rpd_time pd_time 0 1
 Vrelease_time release_time 0 {(pd_us + pulse_us + 20*(pulse_us == 0))}
 Rrelease_time release_time 0 1
 
-* options of the decks that power up from a ramp, with their reasons
+* The release starts the core from its zero-current state as a power-up does,
+* so the deck takes the options of the decks that power up from a ramp, with
+* their reasons, and holds the time step as the startup deck does.
 .include benches/ramp_options.inc
 .option cshunt=1e-15
-* time step held as in the startup deck on the same ramp
 .tran 0.1u {((pd_us + pulse_us + 20*(pulse_us == 0)) + 60)*1u} 0 0.05u
 .control
 save v(vref) v(pd) v(xtop.vb) v(xtop.ptat) i(vsup) v(pulse_time) v(pd_time) v(release_time)

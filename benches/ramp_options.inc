@@ -1,6 +1,7 @@
-* Options of the decks that power the macro up from a supply ramp: power (and
-* mismatch), startup, idd, select, sequencing, testpath and cosim. Each deck
-* holds its own time step; cshunt is set by every one of them but cosim.
+* Options of the decks that power the macro up from a supply ramp: power,
+* startup, idd, select, sequencing, testpath and cosim, and of pdown, whose
+* release starts the core from its zero-current state in the same way. Each
+* deck holds its own time step; cshunt is set by every one of them but cosim.
 *
 * The held time step, rshunt (1e12 Ohm from every node, under 4 pA a node) and
 * gear integration keep ngspice from stopping with "timestep too small" at Q1
@@ -9,13 +10,16 @@
 * stopped there (design note "Convergence of the operating point and of the
 * power-up transients").
 *
-* maxord=1 keeps gear at first order (backward Euler). On the extracted core,
-* second order carried 20 to 30 ns steps across the turn of the zero-current
-* npn13G2 units' base charge, as the core started or was kicked by the vddd
-* detector, and the next step then failed to converge at any length down to
-* 1e-19 s in 2 of 120 mismatch samples of the power-up deck at tt (vdda near
-* 0.76 V) and in 23 of 180 start-up runs at slow_cold. trtol=1 still let one
-* run in 30 stop (design note "Time step at the npn13G2 turn-on").
+* maxord=1 keeps gear at first order (backward Euler), which sets the short
+* steps of a power-up and most of its run time. On the extracted core, second
+* order carried 20 to 30 ns steps across the turn of the zero-current npn13G2
+* units' base charge, as the core started or was kicked by the vddd detector,
+* and the next step then failed to converge at any length down to 1e-19 s in
+* 2 of 120 mismatch samples of the power-up deck at tt (vdda near 0.76 V) and
+* in 23 of 180 start-up runs at slow_cold. trtol=1 still let one run in 30
+* stop (design note "Time step at the npn13G2 turn-on"). Second order with
+* cshunt stopped the same way in 2 of 34 start-up samples at slow_cold (design
+* note "Run time of the sign-off").
 *
 * cshunt=1e-15 puts 1 fF from every node to ground, less than the wiring of
 * any extracted node. With maxord=1 alone the second cut's extracted core
@@ -27,7 +31,8 @@
 * klu: the KLU solver factors the extracted macro's matrix in under half the
 * time of Sparse 1.3. The power-up deck at tt took 56 s with it and 125 s
 * without, with the same figures to the printed digit (design note "Run time
-* of the sign-off"). The decks that start from a DC operating point keep
-* Sparse 1.3: with KLU the buffer deck's operating point failed at tt, and
-* ngspice runs no .noise with KLU.
+* of the sign-off"). The pdown deck, which starts from its operating point,
+* converged with it at every corner. The other decks that start from a DC
+* operating point keep Sparse 1.3: with KLU the buffer deck's operating point
+* failed at tt, and ngspice runs no .noise with KLU.
 .option reltol=1e-4 rshunt=1e12 method=gear maxord=1 klu

@@ -194,8 +194,10 @@ schematic unless it says extracted.
        10.20 mV over 120 of 120 samples for the first cut, every one run
        through since the power-up deck integrates at first order (H4). On the
        second cut's extracted core the sign-off's 30 give 4.98 mV and ``make
-       sigma120 VIEW=extracted`` gives 5.93 mV over 120 of 120 samples, 738.2
-       to 773.2 mV (doc/review/sigma120_extracted.txt).
+       sigma120 VIEW=extracted`` gives 5.93 mV over 120 of 120 samples, 738.3
+       to 773.3 mV (doc/review/sigma120_extracted.txt), both from the macro's
+       operating point; powered up from the ramp, as the mismatch bench did
+       before, the same samples gave 4.98 and 5.93 mV.
    * - F3
      - With the buffer on, raising sel_vref dips Vref by about 107 mV, because
        the buffer input, clamped to ground until then, shares its gate charge
@@ -345,8 +347,9 @@ schematic unless it says extracted.
        30 samples at slow_cold and fast_hot on both ramps; every one of the 360
        runs ran through without a simulator stop and gave its figure once the
        start-up bench counts a core as started as in J5
-       (doc/review/startup_mismatch.txt). ``make sigma120 VIEW=extracted``: 120
-       of 120 samples. ``make crossings`` on the extracted core: every run of
+       (doc/review/startup_mismatch.txt). ``make sigma120 VIEW=extracted``, while
+       the mismatch bench still powered its samples up: 120 of 120 samples (it
+       takes the operating point since). ``make crossings`` on the extracted core: every run of
        the nine benches at the six crossings gave its figure and every row was
        met (doc/review/crossings.txt).
    * - H5

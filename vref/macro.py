@@ -80,7 +80,9 @@ def netlist(header, cells, extra, top):
     lines = harness(header, [cells, *extra, top], f"XTOP {TOP_PORTS} vref_top") + [
         "",
         "* without rshunt the -40 C point of the sweep takes minutes to converge",
-        ".option reltol=1e-4 rshunt=1e12",
+        "* klu: the KLU solver; the tester bench at tt took 1690 s against 2335 s with",
+        "* Sparse 1.3, with the same figures (design note \"Run time of the sign-off\")",
+        ".option reltol=1e-4 rshunt=1e12 klu",
         "",
         "* digital inputs, all low until the control section sets the code",
     ]

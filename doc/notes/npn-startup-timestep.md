@@ -135,3 +135,20 @@ With these `make sigma120 VIEW=extracted` ran all 120 samples of the second
 cut at tt to their figure, 5.93 mV (doc/review/sigma120_extracted.txt). The
 start-up runs above were made with Sparse 1.3 and have not been repeated with
 KLU; the sign-off's startup bench runs with it at every corner.
+
+## Second order with cshunt
+
+To cut the sign-off's run time (design note "Run time of the sign-off"),
+second order was tried again with cshunt=1e-15 and KLU: `make
+startup_mismatch` with `maxord=1` left out of `benches/ramp_options.inc`, on
+2026-12-26. Of the 34 samples at slow_cold on the 10 us ramp that had
+finished when the run was stopped, 2 stopped with "Timestep too small" at the
+Q2 unit x647 (110012 at 15.38 us and 130011 at 15.47 us, steps of 6e-20 s).
+First order stays.
+
+Since then the mismatch row's samples take the macro's operating point
+(`benches/mismatch.sp`) instead of the power-up deck, so `make sigma120` no
+longer powers its samples up either. Its run with the power-up deck, cited
+above (120 of 120, 5.93 mV), was replaced in doc/review/sigma120_extracted.txt
+by a run from the operating point (120 of 120, 5.93 mV). Start-up under
+mismatch is `make startup_mismatch`'s record.

@@ -101,13 +101,73 @@ added) passed in 2171 s, over the 30-minute aim again: spec 1544 s, faults
 12,150 s: the new pdown bench 1420 s (twelve runs, the 200 us pulse the
 longest) and dietemp 815 s (twelve runs of two operating points each), and
 the other benches about 1700 s more than in the run of b1c9116 (tester 2335 s
-against 1776 s, mismatch 1967 s against 1520 s), which the tenth level
-shifter alone does not explain. The faults took twice as long. This is not
-solved yet.
+against 1776 s, mismatch 1967 s against 1520 s), of which the macro
+itself explains a part: alone on the machine, the power-up deck at tt took
+61.7 s against 56 s before the tenth level shifter and the power-down
+switches. The rest is load: the mismatch samples of that deck took 66 to 89 s
+each in the CI run of d4f1e75, eight at a time. The faults took twice as long,
+since the pd fault adds three pdown runs of 100 to 200 s, and the faults run
+side by side.
 
 One lever measured since: KLU in the command benches' decks (the option line
 of vref/macro.py). With it the tester bench at tt (30 samples and the typical
 run, eight at a time) met its three rows with the same figures as the CI run
 of cd73f98 (2.263 mV worst, 0.2308 mV typical) in 1690 s of run time, against
-2335 s in that CI run under a similar load. The tc, model, dose and dietemp
-benches have not been run with it, so it is not taken yet.
+2335 s in that CI run under a similar load. It is taken below.
+
+## Where the time goes
+
+Two measurements on single runs alone on the machine (2026-12-26):
+
+- The power-up deck at tt: 67 s to 100 us, of which 58 s go to the first
+  40 us (12,746 of 15,146 Newton iterations, 1657 time points rejected by the
+  truncation check, steps of 3 to 14 ns over the ramp and the core's turn-on
+  at 16.5 us); the settled 60 us after it take 8 s. First order sets these
+  steps: the same 40 us took 20 s with gear at second order and 14 s with
+  trap, both with cshunt, and 23 s with reltol 1e-3. Second order is not
+  taken: with it and cshunt, the startup bench at slow_cold on the 10 us ramp
+  stopped with "Timestep too small" at the Q2 unit x647 in 2 of the 34
+  samples of `make startup_mismatch` (seeds 11 to 13) that had finished when
+  the run was stopped (110012 at 15.38 us, 130011 at 15.47 us), the stop that
+  first order mends (design note "Time step at the npn13G2 turn-on").
+  reltol stays at 1e-4 for the figures' sake.
+- One operating point of the macro (tc bench, code 16, tt): 16.5 s, of which
+  2400 Newton iterations of dynamic gmin stepping; direct Newton does not
+  converge from the kit's initial guess. With `.nodeset` on all 1483 nodes
+  from its own solution it converged in 13 iterations, to 0.5 nV, but took
+  6.7 s, since ngspice's nodeset handling cost 4.8 s over those 13 loads.
+  Nodesets on part of the nodes (the 54 top-level nodes, 8 core nodes, the 892
+  nodes within two levels of the top, the 591 deeper ones, the 439 thermal
+  nodes) each left the 2400 iterations. Code 24 from code 16's nodesets with
+  the trim nodes left free converged in 115 iterations but took 43 s. Nodesets
+  are not taken.
+
+## Under 30 minutes again
+
+- The mismatch row's 30 samples take the macro's DC operating point at code
+  16 (benches/mismatch.sp) instead of the power-up deck. Sigma of Vref is a DC
+  figure: at tt the 30 samples gave 4.984 mV, as the power-up deck's
+  4.98 mV, each sample within 39 uV of its power-up reading at 80 to 100 us
+  (the operating point lies above it, on the slow tail's end). The 31 runs
+  took 488 s of run time against 2301 s for the power-up deck's in the CI run
+  of d4f1e75. `make sigma120 VIEW=extracted` from the operating point gave
+  5.935 mV over its 120 samples against 5.933 mV powered up. The sign-off
+  thus no longer powers up each mismatch sample at tt; start-up under mismatch is the record of `make startup_mismatch` (360
+  runs at slow_cold and fast_hot on both ramps), and the startup bench powers
+  the macro up at every corner in the sign-off.
+- The pdown deck starts from the operating point at code 16 and raises pd
+  after 5 us, instead of powering up from the ramp and raising pd at 40 us.
+  The release still starts the core from its zero-current state, so the deck
+  keeps the ramp decks' options. At tt the four runs met the three rows with
+  34.96 nA (34.97 nA from the ramp) and 12.1 to 19.8 us, in 362 s of run time
+  against 485 s in the CI run of d4f1e75.
+- The command benches' decks (tc, model, tester, dietemp, dose) take the KLU
+  solver. At tt each met its rows with the same figures as the CI run of
+  cd73f98 (tc 749.7692 mV and 8.1933 ppm/C, model 0.1323 mV, dose 4.1065
+  mV/mV, dietemp 0.1425 to 0.3519 K over its 10 samples); tc at slow_cold
+  and fast_hot and dietemp at slow_cold and fast_hot gave the same figures
+  too; `signoff sim` drew the dietemp row's 10 samples at those corners as
+  well, and all 20 gave a figure (0.13 to 0.41 K at slow_cold, 0.12 to 0.31 K
+  at fast_hot).
+- `make signoff` runs the two configurations side by side, each into its own
+  log, and prints the logs whole in turn.
