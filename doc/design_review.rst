@@ -57,7 +57,8 @@ schematic unless it says extracted.
      - ``benches/startup.sp``, and the planted fault
        ``tests/faults/startup_no_pulldown.patch``, which puts the gates of the
        start-up's pull-down on vg on vss and must fail the startup row (it does
-       in the sign-off run).
+       at all six runs in the CI run of d4c717c); the sign-off checks it on
+       startup_10, the same row on the 10 us ramp.
    * - R4
      - The follower current sources have no room for a cascode at slow_cold.
      - medium
@@ -454,7 +455,8 @@ schematic unless it says extracted.
        fault ``tests/faults/startup_pulldown_held.patch``, which must fail the
        startup row: on a patched copy all six runs of the startup bench (three
        corners, both ramps) gave no figure, caught by the pull-down current
-       alone; the sign-off run of ``signoff/vref.toml`` applies it.
+       alone; the sign-off run of ``signoff/vref.toml`` applies it and checks
+       it on startup_10, the same row on the 10 us ramp.
    * - J6
      - The copies on vg rise with the tops, and the supply came to 27.5 to
        29.6 uA against 27.

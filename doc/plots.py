@@ -147,8 +147,8 @@ def model(run, out):
 
 
 def release(run, out):
-    # pd rises at 40 us and falls 20 us later in the deck
-    falls_us = 60.0
+    # pd rises at 5 us and falls 20 us later in the deck
+    falls_us = 25.0
     waves = {corner: run.table("pdown", corner, "pdown_wave.txt", pulse_us=20) for corner in CORNERS}
     drawing, axes = figure(run, "pdown", "Release from a 20 us power-down at code 16, three corners (extracted core)")
     for corner, table in waves.items():

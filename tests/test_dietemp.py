@@ -2,7 +2,6 @@
 
 import importlib.util
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -222,18 +221,7 @@ def test_bench_rows_are_found_once(bench):
         bench.at_temperatures({"scale": sweep[sweep != 27.0], "v(atest)": sweep[sweep != 27.0]}, "vbe1")
 
 
-# the bench's inputs
-
-@pytest.fixture
-def project(tmp_path):
-    """A project folder with empty inputs, so that only what a test removes is missing."""
-    for name in ("header.spice", "cells.spice", "cells/vref_top.spice"):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).write_text("* empty\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path),
-                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), SIGNOFF_VDD="3.3")
-    return tmp_path, environment
+# the bench's inputs, in an empty project (the fixture `project` of conftest.py)
 
 
 def run_bench(folder, environment):

@@ -1,7 +1,6 @@
 """The tester's procedure against synthetic readings of known answer."""
 
 import math
-import os
 import shutil
 import subprocess
 import sys
@@ -135,24 +134,11 @@ def test_garbled_arguments(arguments):
     assert die.calls == []
 
 
-# command bench inputs
+# command bench inputs, in an empty project (the fixture `project` of conftest.py)
 
 def run_bench(name, folder, environment):
     return subprocess.run([sys.executable, str(ROOT / "benches" / name)], cwd=folder,
                           env=environment | {"PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
-
-
-@pytest.fixture
-def project(tmp_path):
-    """A project folder with empty inputs, so that only what a test removes is missing."""
-    for name in ("header.spice", "cells.spice", "cells/vref_top.spice", "cells/vref_core.spice",
-                 "build/model/vref.osdi"):
-        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-        (tmp_path / name).write_text("* empty\n")
-    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-                       SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_DIR=str(tmp_path),
-                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), SIGNOFF_VDD="3.3")
-    return tmp_path, environment
 
 
 @pytest.mark.parametrize("bench", ["model.py", "tester.py"])

@@ -150,14 +150,18 @@ on the extracted core, against 12.50 mV for the first cut. Every one of the 360 
 under mismatch on the second cut's extracted core gave its figure (`make
 startup_mismatch`, doc/review/startup_mismatch.txt). Over 120 samples with
 another seed (`make sigma120 VIEW=extracted`) the untrimmed sigma is 5.93 mV,
-738.2 to 773.2 mV, every sample with its figure
-(doc/review/sigma120_extracted.txt). At the six crossings of the ranges
+738.3 to 773.3 mV, every sample with its figure
+(doc/review/sigma120_extracted.txt). Both sigmas come from the macro's
+operating point; the sign-off powers the typical macro up from its ramp and
+runs the start-up at every corner, and start-up under mismatch is `make
+startup_mismatch`'s record. At the six crossings of the ranges
 (`make crossings`, extracted core) every row is met, the slowest start-up
 taking 21.8 us at ss, 125 C and 2.5 V (doc/review/crossings.txt).
 
 The five planted faults of the macro were caught in the same run: the
-start-up whose pull-down on vg never conducts fails startup, the start-up with its vcas
-pull-down held on fails startup, the test buffer's input
+start-up whose pull-down on vg never conducts fails startup_10 (the startup
+row's 10 us ramp), the start-up with its vcas pull-down held on fails
+startup_10, the test buffer's input
 pair drawn unequal fails tester_typical, the controller that compares the
 key on the first frame only fails tac_bench, and the power-down that leaves the
 start-up's detector output charged fails pd_release_20.

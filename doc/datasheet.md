@@ -123,7 +123,7 @@ model, or from the controller's logic runs.
 |---|---|---|---|---|---|---|
 | Vref, untrimmed | code 16, 27 C | | 749.73 | | mV | power, tt only, extracted core |
 | Vref, trimmed | 27 C, code from the trim search | 749.77 (tt) | 749.77 | 750.45 (fast_hot) | mV | tc, extracted core |
-| Untrimmed Vref sigma | code 16, 30 fixed-seed mismatch samples | | 4.98 | | mV | mismatch, tt only, extracted core |
+| Untrimmed Vref sigma | code 16, 30 fixed-seed mismatch samples, operating point | | 4.98 | | mV | mismatch, tt only, extracted core |
 | Temperature coefficient, box method | -40 to 125 C, trimmed | 8.19 (tt) | 8.19 | 20.57 (slow_cold) | ppm/C | tc, extracted core |
 | Line regulation | vdda 2.5 to 3.6 V, at -40 C and 125 C | 0.092 (slow_cold, 125 C) | 0.391 (-40 C) | 0.417 (slow_cold, -40 C) | mV | line, extracted core |
 | Supply rejection | 10 kHz | 50.3 (slow_cold) | 50.9 | 50.9 (tt) | dB | psrr, extracted core |
@@ -586,4 +586,6 @@ of rows.
 The noise row has the least margin, about 1 nV/rtHz at fast_hot. Untrimmed
 sigma is 4.98 mV over the sign-off's 30 samples and 5.93 mV over 120 samples
 with another seed (`make sigma120 VIEW=extracted`,
-doc/review/sigma120_extracted.txt).
+doc/review/sigma120_extracted.txt), both from the macro's operating point.
+Start-up under mismatch is the record of `make startup_mismatch` (360 runs at
+slow_cold and fast_hot on both ramps, doc/review/startup_mismatch.txt).

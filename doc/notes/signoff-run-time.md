@@ -171,3 +171,18 @@ Two measurements on single runs alone on the machine (2026-12-26):
   at fast_hot).
 - `make signoff` runs the two configurations side by side, each into its own
   log, and prints the logs whole in turn.
+
+The clean-clone CI run of d4c717c, with these four, passed in 1908 s, still
+over the aim: signoff/vref.toml spec 1349 s (10,406 s of run time over the 8
+cores: tester 1495 s, select 1468 s, pdown 1013 s, sequencing 812 s, dietemp
+803 s, trim 657 s, mismatch 624 s) and faults 514 s; signoff/vref_core.toml
+ended while the spec ran. The faults were now the longest part. signoff runs
+each fault's row with one job of its own (`-j 1`), and the two start-up
+faults reran all six runs of the startup row, two at a time, of 66 to 180 s
+each on the faulty start-up; the 1 ms ramp's runs were the longest. Under
+either fault every one of the six runs gave no figure.
+
+- The startup row's 10 us ramp has a row of its own, startup_10, as the 20 us
+  pulse has in pd_release_20, and the two start-up faults must fail it, so
+  that each reruns three runs. The row startup still holds both ramps in the
+  spec check, on the same runs.
