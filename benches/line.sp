@@ -24,7 +24,9 @@ Vbuf_en buf_en_s 0 0
 Vpd pd_s 0 0
 
 * rshunt: the ff -40 C operating point does not converge without it (1e12 Ohm, under 1 pA here)
-.option reltol=1e-4 rshunt=1e12
+* klu: the KLU solver, with the same figures as Sparse 1.3 at every corner in
+* about half the run time (design note "Run time of the sign-off")
+.option reltol=1e-4 rshunt=1e12 klu
 .control
 dc Vsup 2.5 3.6 0.05
 let on = v(xtop.vb) - v(xtop.ptat)

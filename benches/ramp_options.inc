@@ -32,7 +32,8 @@
 * time of Sparse 1.3. The power-up deck at tt took 56 s with it and 125 s
 * without, with the same figures to the printed digit (design note "Run time
 * of the sign-off"). The pdown deck, which starts from its operating point,
-* converged with it at every corner. The other decks that start from a DC
-* operating point keep Sparse 1.3: with KLU the buffer deck's operating point
-* failed at tt, and ngspice runs no .noise with KLU.
+* converged with it at every corner, and the mismatch, trim, line and iref
+* decks take it too. The buffer deck keeps Sparse 1.3, since with KLU its
+* operating point failed at tt, and so does the noise deck, since ngspice runs
+* no .noise with KLU; the loop and psrr decks have not been tried with it.
 .option reltol=1e-4 rshunt=1e12 method=gear maxord=1 klu

@@ -273,7 +273,8 @@ code 16.
 | Vref within 1% after vddd starts to fall with pd high, us | 19.6 | 24.1 | 22.3 |
 
 These come from the pdown bench of the CI run under Results (extracted core,
-the other blocks from their schematics). The current is averaged over
+the other blocks from their schematics), each run starting from the macro's
+settled operating point at code 16 and raising pd 5 us later. The current is averaged over
 the last 20 us of a 200 us pulse and includes the vddd detector's 30 nA. At
 the end of a 2 us pulse Vref has fallen only to 351 to 390 mV. The rows of the
 project's own are pd_current (at most 100 nA at tt), and pd_release and

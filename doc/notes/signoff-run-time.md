@@ -186,3 +186,24 @@ either fault every one of the six runs gave no figure.
   pulse has in pd_release_20, and the two start-up faults must fail it, so
   that each reruns three runs. The row startup still holds both ramps in the
   spec check, on the same runs.
+
+The clean-clone CI run of ee15b93 passed in 1745 s, under the aim by 55 s:
+spec 1445 s (11,031 s of run time: tester 1720 s, select 1604 s, pdown
+1023 s, dietemp 893 s, sequencing 731 s, trim 704 s, mismatch 650 s) and
+faults 258 s. The same spec check took 1349 s (10,406 s of run time) in the
+run of d4c717c, so two runs of it differ by about 7%, which would take the
+margin. Over the last 60 s of the spec check two runs were left (iref at
+slow_cold, 116 s, and dose at slow_cold), since the iref and dose rows stood
+after the select rows. Two more changes:
+
+- The DC decks mismatch, trim, line and iref take KLU as well. Each gave the
+  same figures as Sparse 1.3 to the printed digit at every corner it runs
+  (trim 50.2126, 47.0844 and 3.1397 mV at fast_hot; line 0.416791 mV at
+  slow_cold; iref 2.45082 uA at slow_cold; sigma 4.984451 mV on the 30
+  samples), alone on the machine in 88 to 98 s a trim corner against 210 to
+  250 s in the CI run of ee15b93, and in 294 s for the 31 mismatch runs
+  against 650 s. The buffer deck keeps Sparse 1.3 (its operating point failed
+  with KLU), and noise too (no .noise with KLU); loop and psrr are not tried.
+- The dose and iref rows stand ahead of the select rows in
+  signoff/vref.toml, so that the select's eighteen runs of about 85 s end the
+  spec check.
