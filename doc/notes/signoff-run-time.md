@@ -200,7 +200,7 @@ after the select rows. Two more changes:
   same figures as Sparse 1.3 to the printed digit at every corner it runs
   (trim 50.2126, 47.0844 and 3.1397 mV at fast_hot; line 0.416791 mV at
   slow_cold; iref 2.45082 uA at slow_cold; sigma 4.984451 mV on the 30
-  samples), alone on the machine in 88 to 98 s a trim corner against 210 to
+  samples), in 88 to 98 s a trim corner with eight runs at a time against 210 to
   250 s in the CI run of ee15b93, and in 294 s for the 31 mismatch runs
   against 650 s. The buffer deck keeps Sparse 1.3 (its operating point failed
   with KLU), and noise too (no .noise with KLU); loop and psrr are not tried.
