@@ -58,17 +58,24 @@ plots:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each into its own log, and the logs are
-# then printed whole, one after the other. The core's configuration, a few
-# minutes, would otherwise wait for signoff/vref.toml, whose faults leave cores
-# idle (design note "Run time of the sign-off").
+# signoff/vref.toml runs first; the other configurations start once its spec
+# check has ended, beside its planted faults, which leave cores idle, and each
+# writes its own log. The logs are then printed whole, one after the other
+# (design note "Run time of the sign-off"). Should the first run end without a
+# spec line, the others start when it ends.
+MAIN_CONFIG := signoff/vref.toml
+
 signoff:
 	@mkdir -p build; status=0; pids=""; \
-	for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	log() { echo build/signoff.$$(basename $$1 .toml).log; }; \
+	$(SIGNOFF) run $(MAIN_CONFIG) > $$(log $(MAIN_CONFIG)) 2>&1 & main=$$!; \
+	while kill -0 $$main 2>/dev/null && ! grep -qE '^(PASS|FAIL) +spec ' $$(log $(MAIN_CONFIG)); do sleep 5; done; \
+	for config in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do \
+	  $(SIGNOFF) run $$config > $$(log $$config) 2>&1 & pids="$$pids $$!"; \
 	done; \
+	wait $$main || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/signoff.$$(basename $$config .toml).log; done; \
+	for config in $(MAIN_CONFIG) $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do cat $$(log $$config); done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 

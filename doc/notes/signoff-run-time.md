@@ -207,3 +207,17 @@ after the select rows. Two more changes:
 - The dose and iref rows stand ahead of the select rows in
   signoff/vref.toml, so that the select's eighteen runs of about 85 s end the
   spec check.
+
+The clean-clone CI run of b35590a, with these two, passed in 1779 s: spec
+1414 s (10,892 s of run time; mismatch, trim, line and iref took 1176 s
+against 1832 s in the run of ee15b93, but pdown, sequencing, cosim and
+dietemp took 482 s more on the same decks) and faults 321 s, whose start-up
+runs on the faulty start-up took 85 to 215 s each. The run-to-run spread of
+the same runs is as large as the cuts, so the 21 s left under the aim are not
+a margin. One more change:
+
+- signoff/vref.toml runs first, and signoff/vref_core.toml starts once the
+  spec check of the first has ended, beside its faults, which keep at most
+  eight runs going and fewer towards their end. Side by side from the start,
+  the core's DRC, extraction and three tc runs had taken their share of the
+  8 cores during the spec check instead.
