@@ -15,7 +15,12 @@ durable-vref Vref disturbance as a test channel is selected
 .include benches/harness.sp
 XTOP vdda 0 vddd vref iref atest trim0 trim1 trim2 trim3 trim4 sel_vref sel_vbe1 sel_ptat buf_en pd vref_top
 
-Vsup vsup 0 PWL(0 0 10u {vdd})
+* With the buffer on before the select, the macro starts from its settled
+* operating point with the buffer on. With the buffer enabled by the select,
+* it powers up from the 10 us ramp, since the disabled buffer's floating
+* internal nodes keep the charge that the power-up leaves on them, which an
+* operating point does not give (design note "Run time of the sign-off").
+Vsup vsup 0 PWL(0 {vdd*(buffer_edge==0)} 10u {vdd})
 Vddd vddd 0 {vddd}
 
 * code 16

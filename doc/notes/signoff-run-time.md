@@ -80,7 +80,10 @@ faults 198 s and signoff/vref_core.toml 188 s.
   then lifted Vref by up to 136.9 mV at slow_cold instead of 98.5. The
   disabled buffer's floating internal nodes start from the operating point's
   values instead of the charge that the power-up leaves on them, so the run
-  answers another question, and the deck keeps its ramp.
+  answers another question, and the deck keeps its ramp for the runs that
+  enable the buffer with the select (buffer_edge = 1). The runs with the
+  buffer on before the select have no such nodes and start from the operating
+  point (below).
 - Operating-point options on one trim code at tt: noopiter, gminsteps=1 and
   itl1=400 took 2644 to 3045 Newton iterations, as the default 2745 did;
   gminsteps=0 went to source stepping, which failed.
@@ -221,3 +224,16 @@ a margin. One more change:
   eight runs going and fewer towards their end. Side by side from the start,
   the core's DRC, extraction and three tc runs had taken their share of the
   8 cores during the spec check instead.
+
+The clean-clone CI run of 91543e5 passed in 1799 s: spec 1378 s and faults
+372 s, the faults slower beside the core's configuration, which ended within
+them. The four runs of this section took 1745 to 1908 s, so the run time sits
+at the aim. One more change:
+
+- The select runs with the buffer on before the select (buffer_edge = 0, nine
+  of the eighteen) start from the macro's operating point with the buffer on,
+  instead of powering up from the ramp. At the three corners the nine runs
+  gave the same figures as the ramp runs of that CI run within 3 uV of dip
+  and rise and 0.04 us of settling (fast_hot, vbe1: dip 4.8316 against
+  4.8294 mV, settling 3.327 against 3.354 us), in 52 to 58 s each with nine
+  runs at a time.
