@@ -478,8 +478,9 @@ schematic unless it says extracted.
        under 10 mV in 0.05 us at slow_cold, so a release starts from the
        power-up state.
      - Rows pd_release and pd_release_20 from a settled core, for pulses of
-       2, 20 and 200 us and for vddd falling while pd is high, at every corner (pdown bench,
-       extracted core): 12.1 to 24.1 us against 50. The planted fault
+       2, 20 and 200 us and for vddd falling while pd is high, at every
+       corner (pdown bench, extracted core, from the operating point): 12.1
+       to 24.2 us against 50 in the CI run of 08f6a01. The planted fault
        ``tests/faults/pd_no_on_reset.patch`` leaves the discharge out; on a
        patched copy the 20 us pulse at tt left the core off (no figure), and
        the sign-off run of ``signoff/vref.toml`` applies it against

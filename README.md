@@ -67,14 +67,14 @@ The controller's ports, its frame protocol and timing are in the datasheet
 ## Results
 
 Every figure below comes from the CI run, `make check` in `.ci/run`, on a
-clean clone of commit cd73f98 on 2026-12-26. Both configurations ended
-SIGNOFF PASS. The run took 36.2 minutes on 8 cores, over the 30 minutes that
-CI aims at: signoff/vref.toml 1544 s for its benches and 396 s for its planted
-faults, signoff/vref_core.toml 207 s, and the builds and Python tests the
-rest. The power-down and die-temperature benches added about 2240 s of run
-time over the 8 cores, and the pd fault's three runs; before them the CI run
-of b1c9116 took 24.3 minutes (design note "Run time of the sign-off"). The
-table is copied from that run's `spec/table.md`. In every row of
+clean clone of commit 08f6a01 on 2026-12-26. Both configurations ended
+SIGNOFF PASS. The run took 1646 s (27.4 minutes) on 8 cores, under the 30
+minutes that CI aims at: signoff/vref.toml 1309 s for its benches and 288 s
+for its planted faults, signoff/vref_core.toml about 190 s beside those
+faults (it starts once the macro's spec check has ended), and the builds and
+Python tests the rest. Four earlier runs of nearly the same work took 1745 to
+1908 s, so the run time sits close to the aim (design note "Run time of the
+sign-off"). The table is copied from that run's `spec/table.md`. In every row of
 the macro the core (vref_core) is simulated from its extracted layout, and the
 start-up, detector, level shifters, mux and buffer from their schematics with
 estimated wire loads; signoff words the status "on the schematic" because of
@@ -89,7 +89,9 @@ the code its procedure picked, the kick and settling after a select of each
 channel, the drift under an assumed total dose and its known-answer
 sensitivity, the power-up with vddd absent, iref, the macro with its
 controller in d_cosim, the supply current in power-down and the release from
-it, and the die temperature read through the test path.
+it, the die temperature read through the test path, and the start-up on the
+10 us ramp alone (startup_10), which the two planted start-up faults must
+fail.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +101,7 @@ it, and the die temperature read through the test path.
 | Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 47.084 | mV | fast_hot | 47.084 | 47.848 | met on the schematic |
 | largest step between adjacent trim codes | at most 3.5 | 3.1919 | mV | slow_cold | 3.1397 | 3.1919 | met on the schematic |
 | temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 20.569 | ppm/C | slow_cold | 8.1933 | 20.569 | met on the schematic |
-| untrimmed Vref sigma under mismatch | at most 15 | 4.9828 | mV | tt, sigma of 30 samples | 4.9828 | 4.9828 | met on the schematic |
+| untrimmed Vref sigma under mismatch | at most 15 | 4.9845 | mV | tt, sigma of 30 samples | 4.9845 | 4.9845 | met on the schematic |
 | Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.41679 | mV | slow_cold temp=-40 | 0.091608 | 0.41679 | met on the schematic |
 | supply rejection at 10 kHz | at least 40 | 50.285 | dB | slow_cold | 50.285 | 50.873 | met on the schematic |
 | time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 15.582 | us | fast_hot ramp_us=10 | 0 | 15.582 | met on the schematic |
@@ -123,22 +125,23 @@ it, and the die temperature read through the test path.
 | Vref at the forced code 31 less Vref at the chip's code 16 | at least 46 | 48.361 | mV | tt | 48.361 | 58.526 | met on the schematic |
 | time from the update edge to atest within 0.5 mV of vbe1 | at most 10 | 3.975 | us | tt | 3.675 | 3.975 | met on the schematic |
 | time from the update edge to Vref within 0.5 mV of its value at code 31 | at most 15 | 6.375 | us | fast_hot | 3.875 | 6.375 | met on the schematic |
-| vdda current with pd high, last 20 us of a 200 us pulse, vddd detector and leakage included | at most 100 | 34.969 | nA | tt pulse_us=200 | 34.969 | 34.969 | met on the schematic |
-| time from pd's fall, or from the start of vddd's fall with pd high, to Vref within 1% of final | at most 50 | 24.14 | us | slow_cold pulse_us=0 | 12.075 | 24.14 | met on the schematic |
-| time from pd's fall after a 20 us pulse to Vref within 1% of final | at most 50 | 15.588 | us | slow_cold pulse_us=20 | 12.753 | 15.588 | met on the schematic |
+| vdda current with pd high, last 20 us of a 200 us pulse, vddd detector and leakage included | at most 100 | 34.964 | nA | tt pulse_us=200 | 34.964 | 34.964 | met on the schematic |
+| time from pd's fall, or from the start of vddd's fall with pd high, to Vref within 1% of final | at most 50 | 24.219 | us | slow_cold pulse_us=0 | 12.125 | 24.219 | met on the schematic |
+| time from pd's fall after a 20 us pulse to Vref within 1% of final | at most 50 | 15.674 | us | slow_cold pulse_us=20 | 12.856 | 15.674 | met on the schematic |
 | Vref after the tester's trim procedure in the model at typical, buffer offset included | at most 5 | 0.2308 | mV | tt | 0.2308 | 0.2308 | met on the schematic |
 | Vref of each sample's macro at the code that its tester procedure picked, against 750 mV | at most 5 | 2.263 | mV | tt sample 22 | 0.1338 | 2.263 | met on the schematic |
-| worst die-temperature error at -40, 85 and 125 C, calibrated at 27 C, design curvature, through the test path | at most 1 | 0.352 | K | tt sample 2 | 0.1425 | 0.352 | met on the schematic |
+| worst die-temperature error at -40, 85 and 125 C, calibrated at 27 C, design curvature, through the test path | at most 1 | 0.3519 | K | tt sample 2 | 0.1425 | 0.3519 | met on the schematic |
 | worst die-temperature error at -40, 85 and 125 C, calibrated at 27 C, design curvature, through the test path | at most 1 | 0.1819 | K | slow_cold | 0.0986 | 0.1819 | met on the schematic |
-| Vref dip as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 13.327 | mV | slow_cold buffer_edge=1 channel=2 | 0.0023423 | 13.327 | met on the schematic |
-| Vref rise as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 98.516 | mV | fast_hot buffer_edge=1 channel=0 | 0.018207 | 98.516 | met on the schematic |
-| time from a select to Vref within 0.5 mV of final, every channel, buffer on before or enabled with it | at most 10 | 7.9301 | us | slow_cold buffer_edge=1 channel=0 | 0 | 7.9301 | met on the schematic |
-| largest Vref change up to 100 krad(SiO2), common threshold shift on the amplifier's pair and followers | at most 0.5 | 3.6172e-06 | % | slow_cold | 2.6432e-07 | 3.6172e-06 | met on the schematic |
+| largest Vref change up to 100 krad(SiO2), common threshold shift on the amplifier's pair and followers | at most 0.5 | 3.8819e-06 | % | slow_cold | 6.5754e-07 | 3.8819e-06 | met on the schematic |
 | Vref fall per mV of threshold rise on the pair device XMPA alone | at least 4, at most 5.5 | 4.1065 | mV/mV | tt | 4.1065 | 4.1065 | met on the schematic |
 | least iref from -40 to 125 C, code 16, diode load | at least 2.3 | 2.4508 | uA | slow_cold | 2.4508 | 2.948 | met on the schematic |
 | greatest iref from -40 to 125 C, code 16, diode load | at most 3.4 | 3.0313 | uA | fast_hot | 2.5085 | 3.0313 | met on the schematic |
 | iref temperature coefficient, box method, -40 to 125 C | at most 250 | 167.88 | ppm/C | fast_hot | 140.09 | 167.88 | met on the schematic |
-| largest change of iref as the pin moves from 0 V to vdda - 1.2 V, against the diode load | at most 1 | 0.0017668 | % | fast_hot | 0.00019553 | 0.0017668 | met on the schematic |
+| largest change of iref as the pin moves from 0 V to vdda - 1.2 V, against the diode load | at most 1 | 0.0017664 | % | fast_hot | 0.0001954 | 0.0017664 | met on the schematic |
+| Vref dip as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 13.327 | mV | slow_cold buffer_edge=1 channel=2 | 0.0023483 | 13.327 | met on the schematic |
+| Vref rise as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 98.516 | mV | fast_hot buffer_edge=1 channel=0 | 0.018971 | 98.516 | met on the schematic |
+| time from a select to Vref within 0.5 mV of final, every channel, buffer on before or enabled with it | at most 10 | 7.9301 | us | slow_cold buffer_edge=1 channel=0 | 0 | 7.9301 | met on the schematic |
+| time from vdda reaching 2.5 V to Vref within 1% of final, 10 us ramp | at most 50 | 15.582 | us | fast_hot ramp_us=10 | 14.077 | 15.582 | met on the schematic |
 
 The noise stretch row is met at every corner by the second cut: 268.1 nV/rtHz
 at tt and 299.0 at fast_hot against 300, with the mirror tops, the rppd
@@ -172,7 +175,7 @@ fault caught by LVS, and the temperature row on the extracted core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| temperature coefficient of the extracted core, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 20.576 | ppm/C | slow_cold | 8.1845 | 20.576 | met |
+| temperature coefficient of the extracted core, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 20.569 | ppm/C | slow_cold | 8.1933 | 20.569 | met |
 
 ## Running it
 

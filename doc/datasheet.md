@@ -132,7 +132,7 @@ model, or from the controller's logic runs.
 | Noise at Vref | 10 kHz | 249 (slow_cold) | 268 | 299 (fast_hot) | nV/rtHz | noise (.noise), extracted core |
 | Supply current | test buffer off, 3.3 V, 27 C | | 26.98 | | uA | idd, tt only, extracted core |
 | Supply current, powered down | pd high | 11.7 (slow_cold) | 35.0 | 57.2 (fast_hot) | nA | pdown, extracted core |
-| Wake-up, Vref within 1% | from pd's fall, 2 to 200 us pulse | 12.1 (tt) | 12.1 to 13.4 | 16.3 (slow_cold) | us | pdown, extracted core |
+| Wake-up, Vref within 1% | from pd's fall, 2 to 200 us pulse | 12.1 (tt) | 12.1 to 13.4 | 16.4 (slow_cold) | us | pdown, extracted core |
 | Error-amplifier loop phase margin | | 76.1 (slow_cold) | 79.0 | 81.8 (fast_hot) | deg | loop, extracted core |
 | iref | 27 C, code 16, diode load | 2.49 (slow_cold) | 2.72 | 3.01 (fast_hot) | uA | iref, extracted core |
 | iref over temperature | -40 to 125 C | 2.45 (slow_cold) | 2.67 to 2.74 | 3.03 (fast_hot) | uA | iref, extracted core |
@@ -152,7 +152,7 @@ model, or from the controller's logic runs.
 | Model against the core | Vref, -40 to 125 C | | 0.132 | | mV | model, tt only, model against extracted core |
 | Trimmed Vref from 750 mV, after the tester's procedure | 30 mismatch samples | 0.004 | 0.57 (no mismatch) | 2.35 | mV | tester, tt, model of each sample |
 | Trimmed Vref from 750 mV, each sample's macro at its picked code | 30 mismatch samples | 0.0007 | 0.57 (no mismatch) | 2.31 | mV | tester, tt, extracted core |
-| Vref change under total dose | up to 100 krad(SiO2), assumed common shift | 5.6e-7 (fast_hot) | 9.4e-7 | 4.5e-6 (slow_cold) | % | dose, extracted core |
+| Vref change under total dose | up to 100 krad(SiO2), assumed common shift | 6.6e-7 (tt) | 6.6e-7 | 3.9e-6 (slow_cold) | % | dose, extracted core |
 | Vref fall per mV of threshold on XMPA | | | 4.11 | | mV/mV | dose, tt only, extracted core |
 | Controller setup slack | slow and fast Liberty, 5% derate | | 18.33 | | ns | tac_flow, routed |
 | Controller hold slack | slow and fast Liberty, 5% derate | | 0.124 | | ns | tac_flow, routed |
@@ -268,15 +268,15 @@ code 16.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| vdda current with pd high, nA | 34.97 | 11.69 | 57.22 |
-| Vref within 1% after pd falls, 2 / 20 / 200 us pulse, us | 12.1 / 12.8 / 13.4 | 14.2 / 15.6 / 16.3 | 13.9 / 14.3 / 14.8 |
-| Vref within 1% after vddd starts to fall with pd high, us | 19.6 | 24.1 | 22.3 |
+| vdda current with pd high, nA | 34.96 | 11.68 | 57.24 |
+| Vref within 1% after pd falls, 2 / 20 / 200 us pulse, us | 12.1 / 12.9 / 13.4 | 14.2 / 15.7 / 16.4 | 13.8 / 14.2 / 14.6 |
+| Vref within 1% after vddd starts to fall with pd high, us | 19.8 | 24.2 | 22.2 |
 
 These come from the pdown bench of the CI run under Results (extracted core,
 the other blocks from their schematics), each run starting from the macro's
 settled operating point at code 16 and raising pd 5 us later. The current is averaged over
 the last 20 us of a 200 us pulse and includes the vddd detector's 30 nA. At
-the end of a 2 us pulse Vref has fallen only to 351 to 390 mV. The rows of the
+the end of a 2 us pulse Vref has fallen only to 353 to 393 mV. The rows of the
 project's own are pd_current (at most 100 nA at tt), and pd_release and
 pd_release_20 (at most 50 us for every case and corner, the 20 us pulse in a
 row of its own). The planted fault that leaves out the detector output's
@@ -476,9 +476,9 @@ above its floor.
 
 | Corner | Vref at 0 krad, mV | Change at 10 / 30 / 50 / 100 krad, % | Split shift at 100 krad, % | Vref fall per mV on XMPA, mV/mV |
 |---|---|---|---|---|
-| tt, 27 C | 749.77 | 8.0e-8 / 2.4e-7 / 4.1e-7 / 7.4e-7 | 4.1e-4 | 4.106 |
-| slow_cold, -40 C | 751.70 | 4.4e-7 / 1.1e-6 / 1.8e-6 / 3.6e-6 | 1.6e-3 | 4.122 |
-| fast_hot, 125 C | 745.32 | 7.9e-8 / 6.6e-8 / 1.4e-7 / 1.7e-7 | 1.5e-4 | 4.087 |
+| tt, 27 C | 749.77 | 1.3e-8 / 5.6e-8 / 1.2e-7 / 6.6e-7 | 4.1e-4 | 4.106 |
+| slow_cold, -40 C | 751.70 | 4.2e-7 / 1.1e-6 / 2.0e-6 / 3.9e-6 | 1.6e-3 | 4.122 |
+| fast_hot, 125 C | 745.32 | 1.6e-7 / 4.2e-7 / 5.6e-7 / 9.4e-7 | 1.5e-4 | 4.087 |
 
 Under the common shift Vref moves by less than 0.05 uV at every step and
 corner. That is at the level of the simulator's convergence, so these figures
@@ -578,7 +578,7 @@ sign-off run named under Results, and the layout picture by
 ## Results
 
 The figures on this page come from the CI run, `make check` in `.ci/run`, on a
-clean clone of commit cd73f98 on 2026-12-26, unless a figure names another
+clean clone of commit 08f6a01 on 2026-12-26, unless a figure names another
 run. Every row of the specification was met there, the noise stretch row
 included (299.0 nV/rtHz at fast_hot against 300), every planted fault was
 caught, and both configurations ended SIGNOFF PASS. The README holds the table

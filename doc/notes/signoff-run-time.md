@@ -237,3 +237,16 @@ at the aim. One more change:
   and rise and 0.04 us of settling (fast_hot, vbe1: dip 4.8316 against
   4.8294 mV, settling 3.327 against 3.354 us), in 52 to 58 s each with nine
   runs at a time.
+
+## Result
+
+The clean-clone CI run of commit 08f6a01 on 2026-12-26 passed in 1646 s
+(27.4 minutes), every row met and every planted fault caught:
+signoff/vref.toml spec 1309 s (10,104 s of run time over the 8 cores:
+tester 1817 s, select 1291 s, pdown 1106 s, sequencing 858 s, dietemp 855 s,
+cosim 628 s, startup 539 s) and faults 288 s; signoff/vref_core.toml about
+190 s (DRC 13 s, LVS 5 s, extraction 5 s, spec 151 s, fault 36 s) within the
+macro's faults; the builds and Python tests about 50 s. The runs of the
+same work in this section spread by about 10%, so the aim holds with about
+150 s to spare, not more. The blocks' and the macro's configurations, still
+to come, will need their own time.
