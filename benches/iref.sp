@@ -28,8 +28,9 @@ Vpin pin 0 DC 0
 Rpin pin iref_l 1e12
 
 * rshunt: the ff -40 C operating point does not converge without it (1e12 Ohm, under 1 pA here)
-* klu: the KLU solver, with the same figures as Sparse 1.3 at every corner in
-* about half the run time (design note "Run time of the sign-off")
+* klu: the KLU solver, with the same figures as Sparse 1.3 at every corner (the
+* pin compliance within 1e-6 %) in about half the run time (design note "Run
+* time of the sign-off")
 .option reltol=1e-4 rshunt=1e12 method=gear klu
 .control
 save v(vdda) v(pin) v(xtop.vb) v(xtop.ptat) i(viref)

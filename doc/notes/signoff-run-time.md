@@ -166,8 +166,11 @@ Two measurements on single runs alone on the machine (2026-12-26):
   against 485 s in the CI run of d4f1e75.
 - The command benches' decks (tc, model, tester, dietemp, dose) take the KLU
   solver. At tt each met its rows with the same figures as the CI run of
-  cd73f98 (tc 749.7692 mV and 8.1933 ppm/C, model 0.1323 mV, dose 4.1065
-  mV/mV, dietemp 0.1425 to 0.3519 K over its 10 samples); tc at slow_cold
+  cd73f98 (tc 749.7692 mV and 8.1933 ppm/C, model 0.1323 mV, dose's XMPA
+  sensitivity 4.1065 mV/mV, dietemp 0.1425 to 0.3519 K over its 10
+  samples), but for the dose bench's drift under the common shift, which lies
+  at the level of the simulator's convergence (datasheet, Total dose): in the
+  CI runs it moved from 3.62e-6 % to 3.88e-6 % at slow_cold, its worst; tc at slow_cold
   and fast_hot and dietemp at slow_cold and fast_hot gave the same figures
   too; `signoff sim` drew the dietemp row's 10 samples at those corners as
   well, and all 20 gave a figure (0.13 to 0.41 K at slow_cold, 0.12 to 0.31 K
@@ -203,7 +206,8 @@ after the select rows. Two more changes:
   same figures as Sparse 1.3 to the printed digit at every corner it runs
   (trim 50.2126, 47.0844 and 3.1397 mV at fast_hot; line 0.416791 mV at
   slow_cold; iref 2.45082 uA at slow_cold; sigma 4.984451 mV on the 30
-  samples), in 88 to 98 s a trim corner with eight runs at a time against 210 to
+  samples), but for iref's pin compliance at fast_hot, 0.00176645 % against
+  0.0017668 % (a difference of 4e-7 % of iref), in 88 to 98 s a trim corner with eight runs at a time against 210 to
   250 s in the CI run of ee15b93, and in 294 s for the 31 mismatch runs
   against 650 s. The buffer deck keeps Sparse 1.3 (its operating point failed
   with KLU), and noise too (no .noise with KLU); loop and psrr are not tried.
