@@ -33,9 +33,10 @@ Vhold_us hold_us 0 {hold_us}
 Rhold_us hold_us 0 1
 
 * rshunt: the ff -40 C operating point does not converge without it (1e12 Ohm, under 1 pA here)
-* klu: the KLU solver, with the same figures as Sparse 1.3 at every corner in
-* about half the run time (design note "Run time of the sign-off")
-.option reltol=1e-4 rshunt=1e12 method=gear klu
+* Sparse 1.3, not KLU: under KLU the third cut's extracted core stopped with
+* "timestep too small" at a Q1 unit as code 9 came in at tt (design note "Run
+* time of the sign-off")
+.option reltol=1e-4 rshunt=1e12 method=gear
 .tran 0.1u {32*hold_us*1u} 0 0.5u
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) v(hold_us)

@@ -64,16 +64,19 @@ XMCB vb vcas mb vdda sg13_hv_pmos w=8u l=2u
 XMCR vref vcas mr vdda sg13_hv_pmos w=8u l=2u
 XMCI iref vcas mi vdda sg13_hv_pmos w=8u l=2u
 
-* Q1: four units, 2I
+* Q1: eight units, 2I
 * selft=0 on every npn13G2: self-heating is below 1 mK here and the thermal
 * node stalls at zero current and at cold.
 XQ1A vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
 XQ1B vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
 XQ1C vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
 XQ1D vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
+XQ1E vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
+XQ1F vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
+XQ1G vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
+XQ1H vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
 
-* Q2: eighty units, I, current density ratio 40. The larger dVBE lets R2 grow
-* to 27 units, which lowers the gain from every amplifier error to Vref.
+* Q2: eighty units, I, emitter ratio 1:10 and current density ratio 20
 XQ2AA ptat ptat vss vss npn13G2 Nx=1 selft=0
 XQ2AB ptat ptat vss vss npn13G2 Nx=1 selft=0
 XQ2AC ptat ptat vss vss npn13G2 Nx=1 selft=0
@@ -155,7 +158,7 @@ XQ2CAR ptat ptat vss vss npn13G2 Nx=1 selft=0
 XQ2CAS ptat ptat vss vss npn13G2 Nx=1 selft=0
 XQ2CAT ptat ptat vss vss npn13G2 Nx=1 selft=0
 
-* R1 = 53 units, R3 = 107 units, R2 = 27 units
+* R1 = 53 units, R3 = 107 units, R2 = 21 units
 XR1A vbe1 r1a vss vref_core_r32
 XR1B r1a r1b vss vref_core_r16
 XR1C r1b r1c vss vref_core_r4
@@ -167,20 +170,18 @@ XR3D r3c r3d vss vref_core_r2
 XR3E r3d vss vss vref_core_r1
 XR2A vb r2a vss vref_core_r16
 XR2B r2a r2b vss vref_core_r4
-XR2C r2b r2c vss vref_core_r4
-XR2D r2c r2d vss vref_core_r2
-XR2E r2d ptat vss vref_core_r1
+XR2C r2b ptat vss vref_core_r1
 
-* amplifier followers: weak inversion (W/L 200) for gm at 2.7 uA, 800 um2
+* amplifier followers: weak inversion (W/L 200) for gm at 3.4 uA, 800 um2
 XMFA fa vbe1 vss fa sg13_hv_pmos w=400u l=2u ng=40
 XMFB fb vb vss fb sg13_hv_pmos w=400u l=2u ng=40
 
-* follower sources: four fingers of the top unit, 2.7 uA, no cascode
+* follower sources: five fingers of the top unit, 3.4 uA, no cascode
 * (headroom at slow_cold)
-XMSA sa vg vdda vdda sg13_hv_pmos w=9.6u l=10u ng=4
-XMSA2 fa vg sa vdda sg13_hv_pmos w=9.6u l=10u ng=4
-XMSB sb vg vdda vdda sg13_hv_pmos w=9.6u l=10u ng=4
-XMSB2 fb vg sb vdda sg13_hv_pmos w=9.6u l=10u ng=4
+XMSA sa vg vdda vdda sg13_hv_pmos w=12u l=10u ng=5
+XMSA2 fa vg sa vdda sg13_hv_pmos w=12u l=10u ng=5
+XMSB sb vg vdda vdda sg13_hv_pmos w=12u l=10u ng=5
+XMSB2 fb vg sb vdda sg13_hv_pmos w=12u l=10u ng=5
 
 * input pair: weak inversion (W/L 40) at 2.0 uA, 810 um2 against flicker and
 * offset; fb on the diode side so vb above vbe1 raises vg
@@ -196,15 +197,16 @@ XMLB ld ld vdda vdda sg13_hv_pmos w=12u l=10u
 * tail reference from vg, one finger of the top unit, 0.68 uA
 XMSR nbm vg vdda vdda sg13_hv_pmos w=2.4u l=10u
 XMSRS nb vg nbm vdda sg13_hv_pmos w=2.4u l=10u
-XMNR nb nb vss vss sg13_hv_nmos w=2u l=8u
+XMNR nb nb vss vss sg13_hv_nmos w=5u l=8u
 
-* tail: six times the reference, 4.1 uA
-XMNT tail nb vss vss sg13_hv_nmos w=12u l=8u ng=6
+* tail: six times the reference, 4.1 uA. W/L near 4 keeps it 100 mV above
+* saturation at fast_hot, where Q1's eight units pull the tail node down.
+XMNT tail nb vss vss sg13_hv_nmos w=30u l=8u ng=6
 
 * vcas: long diode from vdda fed by a sink copied from the tail reference,
 * a quarter of it; seven 10 um sections set the tops' drain at about 170 mV
 * above saturation at slow_cold
-XMNC vcas nb vss vss sg13_hv_nmos w=0.5u l=8u
+XMNC vcas nb vss vss sg13_hv_nmos w=1.25u l=8u
 XMPC1 pc1 vcas vdda vdda sg13_hv_pmos w=0.5u l=10u
 XMPC2 pc2 vcas pc1 vdda sg13_hv_pmos w=0.5u l=10u
 XMPC3 pc3 vcas pc2 vdda sg13_hv_pmos w=0.5u l=10u

@@ -517,3 +517,9 @@ schematic unless it says extracted.
        procedure's known-answer tests: a factor of 2 in c, VT, the root or
        dVBE, swapped channels, a wrong T0 and garbled or missing readings each
        fail one of them.
+   * - M1
+     - The second cut's pair was 1:20 (Q1 four units, Q2 eighty).
+     - medium
+     - Q1 at eight units, R2 at 21, R3 and R4 kept.
+     - ``tests/test_npn_pair.py`` on the schematic; ``make pex`` on the
+       extracted core.

@@ -5,12 +5,16 @@ Three changes, none of which moves a node voltage: every npn13G2 gets selft=0
 as in the schematic, shorted dummies (every terminal on one net) are left out,
 and the parallel fingers of one MOS device are joined into one instance with
 the summed width and ng, as the schematic writes it. Capacitors are kept.
+A netlist whose npn pair is not at 1:10 is refused.
 
 Usage: pex.py EXTRACTED.spice OUT.spice
 """
 import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from vref import npn_pair  # noqa: E402
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 ADDED = ("w", "ad", "as", "pd", "ps")
@@ -98,12 +102,14 @@ def main(argv):
     source, target = Path(argv[1]), Path(argv[2])
     try:
         text, counts = transform(source.read_text())
+        q1, q2 = npn_pair.check(text)
     except (OSError, ValueError) as error:
         print(f"pex: {source}: {error}", file=sys.stderr)
         return 1
     target.write_text(text)
     print(f"pex: {counts['npn']} npn13G2 with selft=0, {counts['dummies']} dummies left out, "
           f"{counts['joined']} fingers joined, in {target}")
+    print(f"pex: npn pair Q1:Q2 {q1}:{q2}")
     return 0
 
 

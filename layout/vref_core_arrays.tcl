@@ -2,22 +2,19 @@
 
 # npn array, top row first: a Q1 (vbe1), b Q2 (ptat), d dummy
 set npn_pattern {
-    {d d d d d d d d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b a a b b d}
-    {d b b a a b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d b b b b b b d}
-    {d d d d d d d d}
+    {d d d d d d d d d d}
+    {d b b b b b b b b d}
+    {d b b b b b b b b d}
+    {d b b b b b b b b d}
+    {d b b b b b b b b d}
+    {d b b b a a b b b d}
+    {d b b a a a a b b d}
+    {d b b b a a b b b d}
+    {d b b b b b b b b d}
+    {d b b b b b b b b d}
+    {d b b b b b b b b d}
+    {d b b b b b b b b d}
+    {d d d d d d d d d d}
 }
 
 # Neighbouring kit cells share their substrate rings, so the pitch is the
@@ -191,7 +188,7 @@ proc npn_array {} {
 set res_pattern {
     ...333333333333333333333111111111111131111111111111333333333333333333333...
     ..33333AAAAAAAACCCC4444444444444444442444444444444444444CCCCBBBBBBBB33333..
-    .222222222222DDDDDDDDFFFFGGGGIIJJL1MN2..OLKKIIHHHHFFFFEEEEEEEE222222222222.
+    ....222222222DDDDDDDDFFFFGGGGIIJJL1MN2..OLKKIIHHHHFFFFEEEEEEEE222222222....
     .333333BBBBBBBBCCCC4444444444444444442444444444444444444CCCCAAAAAAAA333333.
     ...3333333333333333333331111111111.1111111111111111333333333333333333333...
 }

@@ -378,14 +378,13 @@ proc draw_cc {x y} {
 
 # tops: the unit is one finger of each section in series, 2.4 by 10 um each,
 # with its middle node between them; top row first
-# Every device has its centroid on the middle slot, which SR takes; the two
-# dummies close the middle row.
+# Every device has its centroid on the middle slot, which SR takes.
 set mos_tops {
     {SB  I A2 A1  B SA  R}
     {A2  R SA  B SB A1  I}
-    { D  B A1 SR A2  R  D}
-    { I A1 SB  R SA  B A2}
-    { R SA  B A2 A1  I SB}
+    {SA  B A1 SR A2  R SB}
+    { I A1 SA  R SB  B A2}
+    { R SB  B A2 A1  I SA}
 }
 set mos_unit_nets {
     A1 {ma1m ma1}  A2 {ma2m ma2}  B {mbm mb}  R {mrm mr}  I {mim mi}
@@ -511,12 +510,12 @@ proc mos_block {} {
     set sw_x [expr {$x0 + 0.9}]
     row_item [list custom [list draw_switches $sw_x]]
     set x [expr {$sw_x + [switch_width] + 1.0}]
-    set x [row_fingers hv_nmos 2 $x {{8 vss vss vss}}]
-    set x [row_fingers hv_nmos 0.5 $x {{8 vcas nb vss}}]
-    set x [row_fingers hv_nmos 2 $x {{8 tail nb vss} {8 = nb tail} {8 = nb vss}}]
-    set x [row_fingers hv_nmos 2 $x {{8 nb nb vss}}]
-    set x [row_fingers hv_nmos 2 $x {{8 vss nb tail} {8 = nb vss} {8 = nb tail}}]
-    set x [row_fingers hv_nmos 2 $x {{8 vss vss vss}}]
+    set x [row_fingers hv_nmos 5 $x {{8 vss vss vss}}]
+    set x [row_fingers hv_nmos 1.25 $x {{8 vcas nb vss}}]
+    set x [row_fingers hv_nmos 5 $x {{8 tail nb vss} {8 = nb tail} {8 = nb vss}}]
+    set x [row_fingers hv_nmos 5 $x {{8 nb nb vss}}]
+    set x [row_fingers hv_nmos 5 $x {{8 vss nb tail} {8 = nb vss} {8 = nb tail}}]
+    set x [row_fingers hv_nmos 5 $x {{8 vss vss vss}}]
     row_end
     lappend ::mos_keepout [list 0 [expr {$sw_x + [switch_width]}] 1 1]
 

@@ -30,18 +30,18 @@ module vref(vdda, vss, vddd, vref, iref, atest,
     parameter real vdd_nom = 3.3 from (0:inf);
 
     // VBE1 = vg0 - (vg0 - vbe0) T/T0 - eta VT ln(T/T0)
-    parameter real vg0 = 0.98052;
-    parameter real vbe0 = 0.65271 from (0:inf);
-    parameter real eta = 3.1137;
+    parameter real vg0 = 0.97957;
+    parameter real vbe0 = 0.63548 from (0:inf);
+    parameter real eta = 3.1835;
 
     // dVBE = VT ln(neff), ln(neff) = ln(neff0) + neff_tc (T/T0 - 1)
-    parameter real neff0 = 42.871 from (1:inf);
-    parameter real neff_tc = 0.21879;
+    parameter real neff0 = 21.106 from (1:inf);
+    parameter real neff_tc = 0.18185;
 
     // amplifier input offset, vb less vbe1
-    parameter real vos0 = -0.0003371;
-    parameter real vos_tc = -3.5547e-07;
-    parameter real vos_vdd = 8.2963e-05;
+    parameter real vos0 = -0.00033591;
+    parameter real vos_tc = -3.5482e-07;
+    parameter real vos_vdd = 8.17e-05;
 
     // rppd unit (14 squares and two contact heads)
     parameter real ru0 = 2844.7 from (0:inf);
@@ -60,7 +60,7 @@ module vref(vdda, vss, vddd, vref, iref, atest,
     parameter real ron_vdd2 = 0.12603;
 
     // resistor strings in units of cells/vref_core.spice
-    parameter real r2_units = 27 from (0:inf);
+    parameter real r2_units = 21 from (0:inf);
     parameter real r3_units = 107 from (0:inf);
     parameter real r4_units = 72 from (0:inf);
     parameter real lsb_units = 1.0 / 3.0 from (0:inf);
@@ -71,8 +71,8 @@ module vref(vdda, vss, vddd, vref, iref, atest,
     parameter real out_ratio = 1.0 from (0:inf);
 
     // test buffer: atest = input + buf_offset + buf_slope (input - 0.75 V)
-    parameter real buf_offset = 1.8272e-05;
-    parameter real buf_slope = -1.7609e-05;
+    parameter real buf_offset = 1.8265e-05;
+    parameter real buf_slope = -1.7961e-05;
     parameter real buf_rout = 10.0 from (0:inf);
 
     // vddd detector threshold (vref_vdet)

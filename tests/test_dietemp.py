@@ -13,7 +13,7 @@ from vref import model_fit, tester
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "dietemp.py"
-TYPICAL_RATIO = 42.871
+TYPICAL_RATIO = 21.106
 
 
 def vbe1_mv(temp_c):
@@ -42,22 +42,22 @@ def die(temp_c, ratio=TYPICAL_RATIO, curvature=tester.CURVATURE):
 # known answers
 
 def test_hand_computed_readings():
-    # N = 40 and c = 0.2: dVBE is 95.4126 mV at 27 C, 128.8056 at 125 C and 73.2175 at -40 C
-    room = Reading(652.7, 557.2874)
+    # N = 20 and c = 0.2: dVBE is 77.4844 mV at 27 C, 105.0238 at 125 C and 59.2912 at -40 C
+    room = Reading(652.7, 575.2156)
     calibration = tester.calibrate(room, curvature=0.2)
-    assert math.exp(calibration.log_ratio) == pytest.approx(40.0, rel=1e-5)
-    assert tester.die_temperature(Reading(466.5, 337.6944), calibration) == pytest.approx(125.0, abs=0.01)
-    assert tester.die_temperature(Reading(780.0, 706.7825), calibration) == pytest.approx(-40.0, abs=0.01)
+    assert math.exp(calibration.log_ratio) == pytest.approx(20.0, rel=1e-5)
+    assert tester.die_temperature(Reading(466.5, 361.4762), calibration) == pytest.approx(125.0, abs=0.01)
+    assert tester.die_temperature(Reading(780.0, 720.7088), calibration) == pytest.approx(-40.0, abs=0.01)
 
     # the plain slope reads T0 dVBE/dVBE0 on the same readings
     plain = tester.calibrate(room, curvature=0.0)
-    assert tester.die_temperature(Reading(466.5, 337.6944), plain) == pytest.approx(132.048, abs=0.01)
-    assert tester.die_temperature(Reading(780.0, 706.7825), plain) == pytest.approx(-42.822, abs=0.01)
+    assert tester.die_temperature(Reading(466.5, 361.4762), plain) == pytest.approx(133.679, abs=0.01)
+    assert tester.die_temperature(Reading(780.0, 720.7088), plain) == pytest.approx(-43.475, abs=0.01)
 
 
 @pytest.mark.parametrize("temp", [-40.0, 0.0, 27.0, 85.0, 125.0])
 @pytest.mark.parametrize("curvature", [0.0, tester.CURVATURE, 0.45, -0.3])
-@pytest.mark.parametrize("ratio", [32.0, TYPICAL_RATIO, 58.0])
+@pytest.mark.parametrize("ratio", [16.0, TYPICAL_RATIO, 28.0])
 def test_fitted_form_comes_back(ratio, curvature, temp):
     calibration = tester.calibrate(die(27.0, ratio, curvature), curvature=curvature)
     assert calibration == tester.Calibration(27.0, pytest.approx(math.log(ratio), rel=1e-12), curvature)
@@ -68,19 +68,19 @@ def test_calibration_at_another_temperature():
     # T0 is the calibration temperature, so the form is built about 40 C here
     def reading(temp):
         ratio = (temp + model_fit.CELSIUS_ZERO) / (40.0 + model_fit.CELSIUS_ZERO)
-        dvbe = 1e3 * model_fit.BOLTZMANN_OVER_Q * (temp + model_fit.CELSIUS_ZERO) * (math.log(45.0) + 0.2 * (ratio - 1))
+        dvbe = 1e3 * model_fit.BOLTZMANN_OVER_Q * (temp + model_fit.CELSIUS_ZERO) * (math.log(22.0) + 0.2 * (ratio - 1))
         return Reading(700.0, 700.0 - dvbe)
 
     calibration = tester.calibrate(reading(40.0), temp_c=40.0, curvature=0.2)
-    assert math.exp(calibration.log_ratio) == pytest.approx(45.0, rel=1e-12)
+    assert math.exp(calibration.log_ratio) == pytest.approx(22.0, rel=1e-12)
     assert tester.die_temperature(reading(110.0), calibration) == pytest.approx(110.0, abs=1e-6)
 
 
 def test_plain_slope_misses_by_the_curvature():
     # the typical curvature read with c = 0 leaves K3's error, a few kelvin each way
     plain = tester.calibrate(die(27.0), curvature=0.0)
-    assert tester.die_temperature(die(125.0), plain) - 125.0 == pytest.approx(7.568, abs=0.01)
-    assert tester.die_temperature(die(-40.0), plain) + 40.0 == pytest.approx(-3.030, abs=0.01)
+    assert tester.die_temperature(die(125.0), plain) - 125.0 == pytest.approx(7.752, abs=0.01)
+    assert tester.die_temperature(die(-40.0), plain) + 40.0 == pytest.approx(-3.103, abs=0.01)
 
 
 def test_vbe1_is_read_before_ptat():
@@ -94,11 +94,11 @@ def test_vbe1_is_read_before_ptat():
 @pytest.mark.parametrize("procedure", ["calibrate", "die_temperature"])
 def test_swapped_channels_are_rejected(procedure):
     # the same two unequal values in both orders: only vbe1 above ptat is a reading
-    calibration = tester.calibrate(Reading(652.7, 555.5))
+    calibration = tester.calibrate(Reading(652.7, 573.7))
     read = {"calibrate": tester.calibrate, "die_temperature": lambda read: tester.die_temperature(read, calibration)}
-    read[procedure](Reading(652.7, 555.5))
+    read[procedure](Reading(652.7, 573.7))
     with pytest.raises(tester.Rejected, match="swapped"):
-        read[procedure](Reading(555.5, 652.7))
+        read[procedure](Reading(573.7, 652.7))
 
 
 @pytest.mark.parametrize("vbe1, ptat", [(0.0, 0.0), (420.0, 420.0), (650.0, 640.0)])
@@ -109,17 +109,17 @@ def test_core_that_is_not_running_is_rejected(vbe1, ptat):
         tester.die_temperature(Reading(vbe1, ptat), tester.calibrate(die(27.0)))
 
 
-@pytest.mark.parametrize("dvbe, passes", [(59.99, False), (60.0, True), (150.0, True), (150.01, False)])
+@pytest.mark.parametrize("dvbe, passes", [(44.99, False), (45.0, True), (130.0, True), (130.01, False)])
 def test_dvbe_window_edges(dvbe, passes):
     calibration = tester.calibrate(die(27.0))
     if passes:
         assert math.isfinite(tester.die_temperature(Reading(600.0, 600.0 - dvbe), calibration))
     else:
-        with pytest.raises(tester.Rejected, match="outside 60 to 150 mV"):
+        with pytest.raises(tester.Rejected, match="outside 45 to 130 mV"):
             tester.die_temperature(Reading(600.0, 600.0 - dvbe), calibration)
 
 
-@pytest.mark.parametrize("ratio, passes", [(29.99, False), (30.01, True), (59.99, True), (60.01, False)])
+@pytest.mark.parametrize("ratio, passes", [(14.99, False), (15.01, True), (29.99, True), (30.01, False)])
 def test_ratio_window_edges(ratio, passes):
     room = Reading(652.7, 652.7 - dvbe_mv(27.0, ratio))
     if passes:
@@ -131,7 +131,7 @@ def test_ratio_window_edges(ratio, passes):
 
 def test_reading_that_the_form_never_reaches_is_rejected():
     # with c < 0 dVBE has a highest value; a wider window lets a reading above it through
-    calibration = tester.calibrate(die(27.0, 30.5, -0.5), curvature=-0.5)
+    calibration = tester.calibrate(die(27.0, 25.0, -0.5), curvature=-0.5)
     with pytest.raises(tester.Rejected, match="no temperature"):
         tester.die_temperature(Reading(700.0, 480.0), calibration, window_mv=(60.0, 250.0))
 
@@ -197,19 +197,19 @@ def bench_readings(bench, ratio, curvature):
 def test_bench_figures_on_the_design_curvature(bench):
     result = bench.figures(*bench_readings(bench, TYPICAL_RATIO, tester.CURVATURE))
     assert result["error_k"] == pytest.approx(0.0, abs=1e-6)
-    assert result["error_flat_k"] == pytest.approx(7.568, abs=0.01)
-    assert result["error_flat_125_k"] == pytest.approx(7.568, abs=0.01)
-    assert result["error_flat_m40_k"] == pytest.approx(-3.030, abs=0.01)
+    assert result["error_flat_k"] == pytest.approx(7.752, abs=0.01)
+    assert result["error_flat_125_k"] == pytest.approx(7.752, abs=0.01)
+    assert result["error_flat_m40_k"] == pytest.approx(-3.103, abs=0.01)
     assert result["c_own"] == pytest.approx(tester.CURVATURE, abs=1e-9)
     assert result["n_cal"] == pytest.approx(TYPICAL_RATIO, rel=1e-9)
 
 
 def test_bench_figures_on_another_curvature(bench):
     # a die whose own c lies 0.05 above the design's reads high when hot,
-    # about 0.33 K for each 0.01 of c at 125 C
-    result = bench.figures(*bench_readings(bench, 38.0, tester.CURVATURE + 0.05))
+    # about 0.40 K for each 0.01 of c at 125 C
+    result = bench.figures(*bench_readings(bench, 19.0, tester.CURVATURE + 0.05))
     assert result["c_own"] == pytest.approx(tester.CURVATURE + 0.05, abs=1e-9)
-    assert result["error_125_k"] == pytest.approx(1.625, abs=0.01)
+    assert result["error_125_k"] == pytest.approx(2.002, abs=0.01)
     assert result["error_k"] == result["error_125_k"]
 
 

@@ -414,7 +414,7 @@ def simulate(folder, parameters, code=16, vddd=1.2, temp=27.0, selects=(), name=
 def by_hand(code, temp=27.0, vbe0=0.66):
     """Vref of the model's equations with no offset and no switch resistance."""
     thermal = model_fit.thermal_voltage(temp)
-    return (216 + code) / 3 * (vbe0 / 107 + thermal * math.log(20.0) / 27)
+    return (216 + code) / 3 * (vbe0 / 107 + thermal * math.log(20.0) / 21)
 
 
 @needs_tools
@@ -458,7 +458,7 @@ def test_model_offset_and_temperature(compiled):
     # an offset reaches Vref through R4/R3 + R4/R2; at 127 C VBE1 follows the form
     base = simulate(compiled, HAND, name="base")
     offset = simulate(compiled, HAND | {"vos0": 1e-3}, name="offset")
-    assert offset["v(vref)"] - base["v(vref)"] == pytest.approx(1e-3 * 232 / 3 * (1 / 107 + 1 / 27), rel=1e-6)
+    assert offset["v(vref)"] - base["v(vref)"] == pytest.approx(1e-3 * 232 / 3 * (1 / 107 + 1 / 21), rel=1e-6)
     hot = simulate(compiled, HAND | {"vg0": 1.17, "eta": 3.5}, temp=127.0, name="hot")
     vbe1 = float(vbe(1.17, 0.66, 3.5, [127.0])[0])
     assert hot["v(vref)"] == pytest.approx(by_hand(16, temp=127.0, vbe0=vbe1), rel=1e-6)

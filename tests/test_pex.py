@@ -84,3 +84,21 @@ def test_a_garbled_size_fails():
 def test_missing_input_fails(tmp_path):
     assert pex.main(["pex.py", str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
     assert not (tmp_path / "out.spice").exists()
+
+
+def test_a_pair_off_one_to_ten_is_refused(tmp_path, capsys):
+    # NETLIST holds one unit on vbe1 and one on ptat
+    source, target = tmp_path / "in.spice", tmp_path / "out.spice"
+    source.write_text(NETLIST)
+    assert pex.main(["pex.py", str(source), str(target)]) == 1
+    assert not target.exists()
+    assert "1:1, not 1:10" in capsys.readouterr().err
+
+
+def test_a_pair_at_one_to_ten_is_written(tmp_path, capsys):
+    ptat = "\n".join(f"X{20 + index} ptat ptat vss vss npn13G2 nx=1" for index in range(9))
+    source, target = tmp_path / "in.spice", tmp_path / "out.spice"
+    source.write_text(NETLIST.replace("C0 vbe1 vss 1.5f", ptat + "\nC0 vbe1 vss 1.5f"))
+    assert pex.main(["pex.py", str(source), str(target)]) == 0
+    assert "npn pair Q1:Q2 1:10" in capsys.readouterr().out
+    assert target.read_text().count("selft=0") == 11

@@ -17,7 +17,7 @@ LINEAR = [700.0 + 3.2 * code for code in range(32)]
 class Die:
     """Readings of one die: VBE1 and a Vref curve by code, both through a buffer offset."""
 
-    def __init__(self, curve=LINEAR, vbe1=665.8, offset=0.0):
+    def __init__(self, curve=LINEAR, vbe1=635.5, offset=0.0):
         self.curve, self.vbe1, self.offset, self.calls = curve, vbe1, offset, []
 
     def __call__(self, channel, code):
@@ -31,7 +31,7 @@ class Die:
 
 def test_linear_curve():
     # 15 reads 748.0 and 16 reads 751.2, 16 is nearer
-    assert tester.run(Die()) == tester.Result(code=16, vref_mv=751.2, vbe1_mv=665.8)
+    assert tester.run(Die()) == tester.Result(code=16, vref_mv=751.2, vbe1_mv=635.5)
 
 
 def test_vbe1_is_read_first_at_the_default_code():
@@ -68,7 +68,7 @@ def test_buffer_offset_is_trimmed_into_vref(offset, code, vref):
     assert LINEAR[code] == pytest.approx(vref)
 
 
-@pytest.mark.parametrize("vbe1", [0.0, 375.0, 560.0, 619.9, 720.1, 900.0])
+@pytest.mark.parametrize("vbe1", [0.0, 375.0, 560.0, 589.9, 690.1, 900.0])
 def test_core_that_is_not_running_is_rejected(vbe1):
     die = Die(vbe1=vbe1)
     with pytest.raises(tester.Rejected, match="VBE1"):
@@ -76,7 +76,7 @@ def test_core_that_is_not_running_is_rejected(vbe1):
     assert die.calls == [("vbe1", 16)]
 
 
-@pytest.mark.parametrize("vbe1", [620.0, 640.0, 700.0, 720.0])
+@pytest.mark.parametrize("vbe1", [590.0, 610.0, 660.0, 690.0])
 def test_window_edges_pass(vbe1):
     assert tester.run(Die(vbe1=vbe1)).vbe1_mv == vbe1
 
@@ -109,7 +109,7 @@ def test_missing_reading_fails():
     del table[14]
 
     def read(channel, code):
-        return 665.8 if channel == "vbe1" else table[code]
+        return 635.5 if channel == "vbe1" else table[code]
 
     with pytest.raises(KeyError):
         tester.run(read)
@@ -125,7 +125,7 @@ def test_reading_that_fails_passes_its_error_on():
 
 @pytest.mark.parametrize("arguments", [
     {"target_mv": math.nan}, {"target_mv": "750"}, {"bits": 0}, {"bits": 2.5}, {"bits": True},
-    {"window_mv": (720.0, 620.0)},
+    {"window_mv": (690.0, 590.0)},
 ])
 def test_garbled_arguments(arguments):
     die = Die()

@@ -10,10 +10,11 @@ from vref.model_fit import BOLTZMANN_OVER_Q, CELSIUS_ZERO
 TARGET_MV = 750.0
 BITS = 5
 
-# VBE1 at 27 C lies within 661 to 675 mV over the three process corners and 30
-# mismatch samples (tester bench), so the window leaves about 40 mV, some 20 K,
-# on either side.
-VBE1_WINDOW_MV = (620.0, 720.0)
+# VBE1 at 27 C reads 632 to 641 mV through the buffer over the three process
+# corners and 30 mismatch samples (dietemp and tester benches, extracted core of
+# the third cut), so the window leaves more than 40 mV, some 30 K, on either
+# side.
+VBE1_WINDOW_MV = (590.0, 690.0)
 
 
 class Rejected(Exception):
@@ -89,18 +90,17 @@ def run(read, target_mv=TARGET_MV, bits=BITS, window_mv=VBE1_WINDOW_MV):
 CALIBRATION_C = 27.0
 
 # neff_tc of the model bench's dVBE fit at tt, from `signoff sim
-# signoff/vref.toml model --corner tt` on commit b1c9116 with the extracted
-# core (neff0 42.871, residual 0.067 mV). A tester does not know a die's
-# corner, so every die takes the typical value.
-CURVATURE = 0.21878
+# signoff/vref.toml model --corner tt` on the extracted core of the third cut
+# (neff0 21.106, residual 0.062 mV). A tester does not know a die's corner, so
+# every die takes the typical value.
+CURVATURE = 0.18185
 CURVATURE_LIMIT = 0.5
 
-# N read 38.3 to 46.9 over the die-temperature bench's 30 samples at tt
-# (sigma 4.5%, mostly Q1's four units), so 30 to 60 lies beyond six sigma.
-# Such a die reads dVBE within 67 to 143 mV over -40 to 125 C, and the dVBE
-# window leaves some 20 K beyond either end.
-RATIO_WINDOW = (30.0, 60.0)
-DVBE_WINDOW_MV = (60.0, 150.0)
+# N is near 21 with a sigma of about 3.5%, mostly Q1's eight units (10% each),
+# so 15 to 30 lies beyond six sigma. Such a die reads dVBE within 53 to 119 mV
+# over -40 to 125 C, and the dVBE window leaves some 20 K beyond either end.
+RATIO_WINDOW = (15.0, 30.0)
+DVBE_WINDOW_MV = (45.0, 130.0)
 
 
 @dataclass(frozen=True)

@@ -25,8 +25,8 @@ def string(name, top, bottom, units):
             left -= size
     lines = []
     for index, size in enumerate(parts):
-        start = top if index == 0 else f"{name.lower()}{index}"
-        end = bottom if index == len(parts) - 1 else f"{name.lower()}{index + 1}"
+        start = top if index == 0 else f"{name.lower()}{chr(96 + index)}"
+        end = bottom if index == len(parts) - 1 else f"{name.lower()}{chr(97 + index)}"
         lines.append(f"X{name}{chr(65 + index)} {start} {end} vss vref_core_r{size}")
     return lines
 

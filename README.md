@@ -7,13 +7,13 @@ bias current (2.72 uA at tt, power bench of the CI run under Results,
 extracted core), and has a test path through which the production tester reads
 internal nodes and sets a 5-bit trim.
 
-The core is a current-summing bandgap. Q1 (four npn13G2 units at 2I) and Q2
-(eighty units at I) give dVBE = VT ln 40 across R2, R3 carries VBE1, and the
-sum of the two currents is mirrored 1:1 into R4, so
-Vref = R4 (VBE1/R3 + VT ln 40 / R2). R1, about R3/2, sits across Q1. Every
+The core is a current-summing bandgap. Q1 (eight npn13G2 units at 2I) and Q2
+(eighty units at I) form the 1:10 pair with k = 2, so dVBE = VT ln 20 across
+R2, R3 carries VBE1, and the sum of the two currents is mirrored 1:1 into R4:
+Vref = R4 (VBE1/R3 + VT ln 20 / R2). R1, about R3/2, sits across Q1. Every
 resistor is a string of one rppd unit of 1 by 10.8 um, so the ratios are set
-by count. This is the core's second cut, drawn for noise and matching (design
-note "Noise attempts of the core's second cut"). An error
+by count. This is the core's third cut (design notes "The core's npn pair ran
+at 1:20" and "Noise attempts of the core's third cut"). An error
 amplifier with PMOS source followers in front of an NMOS pair holds vb equal to
 vbe1 and drives the gates of a wide-swing cascode PMOS mirror. The core, with
 R4 and its trim, is drawn in Magic (`layout/`, picture and measured rules in
@@ -34,7 +34,7 @@ temperature).
  vcas ─┤ cas x2     ├ cas      ├ cas      ├ cas      │              │
        │ 2I         │ I        │ I        │ I
      vbe1          vb        vref       iref ──► sensor bias
-       ├─ Q1 x4     ├─ R3      └─ R4 + trim[4:0]
+       ├─ Q1 x8     ├─ R3      └─ R4 + trim[4:0]
        └─ R1        └─ R2 ─ ptat ─ Q2 x80
    vbe1, vb ─► PMOS followers ─► NMOS pair ─► vg          vref_startup: pulls vg, vcas down until Q2 conducts;
                                                            with pd high lifts vg to vdda (power-down)

@@ -242,6 +242,15 @@ at the aim. One more change:
   4.8294 mV, settling 3.327 against 3.354 us), in 52 to 58 s each with nine
   runs at a time.
 
+The trim deck went back to Sparse 1.3 with the third cut of the core. Under
+KLU its run at tt on the extracted core stopped with "timestep too small" at a
+Q1 unit at 135 us, the edge where code 9 comes in. The same run went through
+with Sparse 1.3 and with KLU at a gmin of 1e-13, with figures within 0.6 uV
+of each other (down 50.7688 against 50.7682 mV), and Sparse went through at
+slow_cold and fast_hot too. Sparse took 118 s for the tt run by hand against
+81 s for KLU with the lower gmin. The lower gmin had only that one run behind
+it, so the deck takes the solver that has run every code at every corner.
+
 ## Result
 
 The clean-clone CI run of commit 08f6a01 on 2026-12-26 passed in 1646 s
