@@ -37,7 +37,10 @@ Rhold_us hold_us 0 1
 * "timestep too small" at a Q1 unit as code 9 came in at tt (design note "Run
 * time of the sign-off")
 .option reltol=1e-4 rshunt=1e12 method=gear
-.tran 0.1u {32*hold_us*1u} 0 0.5u
+* The step is held to 0.2 us: at ss, -40 C and 3.6 V a 0.5 us step let the
+* solver stall at a Q2 unit on the 15 to 16 carry (design note "Trim deck
+* stalls at the major carry")
+.tran 0.1u {32*hold_us*1u} 0 0.2u
 .control
 save v(vref) v(xtop.vb) v(xtop.ptat) v(hold_us)
 run

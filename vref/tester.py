@@ -96,9 +96,10 @@ CALIBRATION_C = 27.0
 CURVATURE = 0.18185
 CURVATURE_LIMIT = 0.5
 
-# N is near 21 with a sigma of about 3.5%, mostly Q1's eight units (10% each),
-# so 15 to 30 lies beyond six sigma. Such a die reads dVBE within 53 to 119 mV
-# over -40 to 125 C, and the dVBE window leaves some 20 K beyond either end.
+# N read 19.6 to 23.0 over the die-temperature bench's 30 samples at tt (sigma
+# 4.1%, mostly Q1's eight units), so 15 to 30 lies beyond six sigma. Such a
+# die reads dVBE within 53 to 119 mV over -40 to 125 C, and the dVBE window
+# leaves some 20 K beyond either end.
 RATIO_WINDOW = (15.0, 30.0)
 DVBE_WINDOW_MV = (45.0, 130.0)
 

@@ -58,7 +58,7 @@ temperature).
 
 While vddd is absent the macro holds code 16 with the test path off and runs,
 whatever its digital inputs do (pd included). Powered down it draws 35 nA at
-tt, and Vref is back within 1% 12 to 24 us after pd falls (datasheet,
+tt, and Vref is back within 1% 10 to 24 us after pd falls (datasheet,
 Power-down).
 
 The controller's ports, its frame protocol and timing are in the datasheet
@@ -67,14 +67,12 @@ The controller's ports, its frame protocol and timing are in the datasheet
 ## Results
 
 Every figure below comes from the CI run, `make check` in `.ci/run`, on a
-clean clone of commit 08f6a01 on 2026-12-26. Both configurations ended
-SIGNOFF PASS. The run took 1646 s (27.4 minutes) on 8 cores, under the 30
-minutes that CI aims at: signoff/vref.toml 1309 s for its benches and 288 s
-for its planted faults, signoff/vref_core.toml about 190 s beside those
-faults (it starts once the macro's spec check has ended), and the builds and
-Python tests the rest. Four earlier runs of nearly the same work took 1745 to
-1908 s, so the run time sits close to the aim (design note "Run time of the
-sign-off"). The table is copied from that run's `spec/table.md`. In every row of
+clean clone of commit 959e104 on 2026-12-27. Both configurations ended
+SIGNOFF PASS. The run took 1335 s (22.3 minutes) on 8 cores, under the 30
+minutes that CI aims at: signoff/vref.toml 1048 s for its benches and 240 s
+for its planted faults, signoff/vref_core.toml beside those faults (it starts
+once the macro's spec check has ended), and the builds and Python tests the
+rest (design note "Run time of the sign-off"). The table is copied from that run's `spec/table.md`. In every row of
 the macro the core (vref_core) is simulated from its extracted layout, and the
 start-up, detector, level shifters, mux and buffer from their schematics with
 estimated wire loads; signoff words the status "on the schematic" because of
@@ -95,71 +93,75 @@ fail.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 749.73 | mV | tt | 749.73 | 749.73 | met on the schematic |
-| Vref at 27 C with the trim code that the search finds | at least 748, at most 752 | 750.45 | mV | fast_hot | 749.77 | 750.45 | met on the schematic |
-| Vref at the untrimmed code 16 less Vref at code 0 | at least 46 | 50.213 | mV | fast_hot | 50.213 | 51.038 | met on the schematic |
-| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 47.084 | mV | fast_hot | 47.084 | 47.848 | met on the schematic |
-| largest step between adjacent trim codes | at most 3.5 | 3.1919 | mV | slow_cold | 3.1397 | 3.1919 | met on the schematic |
-| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 20.569 | ppm/C | slow_cold | 8.1933 | 20.569 | met on the schematic |
-| untrimmed Vref sigma under mismatch | at most 15 | 4.9845 | mV | tt, sigma of 30 samples | 4.9845 | 4.9845 | met on the schematic |
-| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.41679 | mV | slow_cold temp=-40 | 0.091608 | 0.41679 | met on the schematic |
-| supply rejection at 10 kHz | at least 40 | 50.285 | dB | slow_cold | 50.285 | 50.873 | met on the schematic |
-| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 15.582 | us | fast_hot ramp_us=10 | 0 | 15.582 | met on the schematic |
-| buffer output against the selected node, worst channel | at most 2 | 0.050361 | mV | fast_hot | 0.012725 | 0.050361 | met on the schematic |
-| vdda current, test buffer off | at most 30 | 26.98 | uA | tt | 26.98 | 26.98 | met on the schematic |
-| phase margin of the error-amplifier loop | at least 45 | 76.132 | deg | slow_cold | 76.132 | 81.84 | met on the schematic |
-| phase margin of the test buffer into the tester pin | at least 45 | 54.897 | deg | fast_hot | 54.897 | 66.056 | met on the schematic |
-| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 | 0.1323 | mV | tt | 0.1323 | 0.1323 | met on the schematic |
-| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 | 2.263 | mV | tt sample 22 | 0.1956 | 2.263 | met on the schematic |
+| Vref of the whole circuit from a supply ramp, untrimmed code 16 | at least 740, at most 760 | 749.07 | mV | tt | 749.07 | 749.07 | met on the schematic |
+| Vref at 27 C with the trim code that the search finds | at least 748, at most 752 | 749.11 | mV | tt | 749.11 | 749.78 | met on the schematic |
+| Vref at the untrimmed code 16 less Vref at code 0 | at least 46 | 50.172 | mV | fast_hot | 50.172 | 50.986 | met on the schematic |
+| Vref at code 31 less Vref at the untrimmed code 16 | at least 46 | 47.046 | mV | fast_hot | 47.046 | 47.799 | met on the schematic |
+| largest step between adjacent trim codes | at most 3.5 | 3.1886 | mV | slow_cold | 3.1372 | 3.1886 | met on the schematic |
+| temperature coefficient, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.845 | ppm/C | slow_cold | 7.7952 | 21.845 | met on the schematic |
+| untrimmed Vref sigma under mismatch | at most 15 | 5.922 | mV | tt, sigma of 30 samples | 5.922 | 5.922 | met on the schematic |
+| Vref change, vdda 2.5 to 3.6 V | at most 2 | 0.52973 | mV | slow_cold temp=-40 | 0.079252 | 0.52973 | met on the schematic |
+| supply rejection at 10 kHz | at least 40 | 50.371 | dB | slow_cold | 50.371 | 51.212 | met on the schematic |
+| time from vdda reaching 2.5 V to Vref within 1% of final | at most 50 | 15.231 | us | fast_hot ramp_us=10 | 0 | 15.231 | met on the schematic |
+| buffer output against the selected node, worst channel | at most 2 | 0.0502 | mV | fast_hot | 0.01271 | 0.0502 | met on the schematic |
+| vdda current, test buffer off | at most 30 | 28.326 | uA | tt | 28.326 | 28.326 | met on the schematic |
+| phase margin of the error-amplifier loop | at least 45 | 79.69 | deg | slow_cold | 79.69 | 83.755 | met on the schematic |
+| phase margin of the test buffer into the tester pin | at least 45 | 54.888 | deg | fast_hot | 54.888 | 66.043 | met on the schematic |
+| Verilog-A model against the extracted core, Vref over -40 to 125 C | at most 2 | 0.1608 | mV | tt | 0.1608 | 0.1608 | met on the schematic |
+| Vref after the tester's trim procedure in the model, buffer offset included | at most 5 | 2.24 | mV | tt sample 20 | 0.0062 | 2.24 | met on the schematic |
 | self-checking bench of the test-access controller | at most 0 | 0 |  | tt | 0 | 0 | met |
 | unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack, slow and fast Liberty, 5% derate | at least 0 | 18.334 | ns | tt | 18.334 | 18.334 | met |
 | worst hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.1242 | ns | tt | 0.1242 | 0.1242 | met |
 | violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| temperature coefficient at typical | at most 30 | 8.1933 | ppm/C | tt | 8.1933 | 8.1933 | met on the schematic (stretch) |
-| Vref noise at 10 kHz, from .noise | at most 300 | 299.04 | nV/rtHz | fast_hot | 248.81 | 299.04 | met on the schematic (stretch) |
-| largest shifter output held low by the safe state, vddd absent, vdda above 2.5 V | at most 300 | 0.036375 | mV | fast_hot ramp_us=10 | 0.00014554 | 0.036375 | met on the schematic |
-| Vref 50 us after vdda reaches 2.5 V with vddd absent, against the code-16 level | at most 1 | 0.020025 | % | fast_hot ramp_us=10 | 3.6577e-06 | 0.020025 | met on the schematic |
-| largest move of Vref from the start of vddd's ramp, against the code-16 level | at most 1 | 0.0047769 | % | tt ramp_us=1000 | 0.001056 | 0.0047769 | met on the schematic |
-| atest against vbe1 after the controller selects the vbe1 channel | at most 2 | 0.0413 | mV | fast_hot | 0.0118 | 0.0413 | met on the schematic |
-| Vref at the forced code 31 less Vref at the chip's code 16 | at least 46 | 48.361 | mV | tt | 48.361 | 58.526 | met on the schematic |
-| time from the update edge to atest within 0.5 mV of vbe1 | at most 10 | 3.975 | us | tt | 3.675 | 3.975 | met on the schematic |
-| time from the update edge to Vref within 0.5 mV of its value at code 31 | at most 15 | 6.375 | us | fast_hot | 3.875 | 6.375 | met on the schematic |
-| vdda current with pd high, last 20 us of a 200 us pulse, vddd detector and leakage included | at most 100 | 34.964 | nA | tt pulse_us=200 | 34.964 | 34.964 | met on the schematic |
-| time from pd's fall, or from the start of vddd's fall with pd high, to Vref within 1% of final | at most 50 | 24.219 | us | slow_cold pulse_us=0 | 12.125 | 24.219 | met on the schematic |
-| time from pd's fall after a 20 us pulse to Vref within 1% of final | at most 50 | 15.674 | us | slow_cold pulse_us=20 | 12.856 | 15.674 | met on the schematic |
-| Vref after the tester's trim procedure in the model at typical, buffer offset included | at most 5 | 0.2308 | mV | tt | 0.2308 | 0.2308 | met on the schematic |
-| Vref of each sample's macro at the code that its tester procedure picked, against 750 mV | at most 5 | 2.263 | mV | tt sample 22 | 0.1338 | 2.263 | met on the schematic |
-| worst die-temperature error at -40, 85 and 125 C, calibrated at 27 C, design curvature, through the test path | at most 1 | 0.3519 | K | tt sample 2 | 0.1425 | 0.3519 | met on the schematic |
-| worst die-temperature error at -40, 85 and 125 C, calibrated at 27 C, design curvature, through the test path | at most 1 | 0.1819 | K | slow_cold | 0.0986 | 0.1819 | met on the schematic |
-| largest Vref change up to 100 krad(SiO2), common threshold shift on the amplifier's pair and followers | at most 0.5 | 3.8819e-06 | % | slow_cold | 6.5754e-07 | 3.8819e-06 | met on the schematic |
-| Vref fall per mV of threshold rise on the pair device XMPA alone | at least 4, at most 5.5 | 4.1065 | mV/mV | tt | 4.1065 | 4.1065 | met on the schematic |
-| least iref from -40 to 125 C, code 16, diode load | at least 2.3 | 2.4508 | uA | slow_cold | 2.4508 | 2.948 | met on the schematic |
-| greatest iref from -40 to 125 C, code 16, diode load | at most 3.4 | 3.0313 | uA | fast_hot | 2.5085 | 3.0313 | met on the schematic |
-| iref temperature coefficient, box method, -40 to 125 C | at most 250 | 167.88 | ppm/C | fast_hot | 140.09 | 167.88 | met on the schematic |
-| largest change of iref as the pin moves from 0 V to vdda - 1.2 V, against the diode load | at most 1 | 0.0017664 | % | fast_hot | 0.0001954 | 0.0017664 | met on the schematic |
-| Vref dip as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 13.327 | mV | slow_cold buffer_edge=1 channel=2 | 0.0023483 | 13.327 | met on the schematic |
-| Vref rise as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 98.516 | mV | fast_hot buffer_edge=1 channel=0 | 0.018971 | 98.516 | met on the schematic |
-| time from a select to Vref within 0.5 mV of final, every channel, buffer on before or enabled with it | at most 10 | 7.9301 | us | slow_cold buffer_edge=1 channel=0 | 0 | 7.9301 | met on the schematic |
-| time from vdda reaching 2.5 V to Vref within 1% of final, 10 us ramp | at most 50 | 15.582 | us | fast_hot ramp_us=10 | 14.077 | 15.582 | met on the schematic |
+| temperature coefficient at typical | at most 30 | 7.7952 | ppm/C | tt | 7.7952 | 7.7952 | met on the schematic (stretch) |
+| Vref noise at 10 kHz, from .noise | at most 300 | 332.44 | nV/rtHz | fast_hot | 272.53 | 332.44 | missed on the schematic (stretch) |
+| largest shifter output held low by the safe state, vddd absent, vdda above 2.5 V | at most 300 | 0.036325 | mV | fast_hot ramp_us=10 | 0.00014554 | 0.036325 | met on the schematic |
+| Vref 50 us after vdda reaches 2.5 V with vddd absent, against the code-16 level | at most 1 | 0.01929 | % | fast_hot ramp_us=10 | 3.6951e-06 | 0.01929 | met on the schematic |
+| largest move of Vref from the start of vddd's ramp, against the code-16 level | at most 1 | 0.006734 | % | tt ramp_us=1000 | 0.001058 | 0.006734 | met on the schematic |
+| atest against vbe1 after the controller selects the vbe1 channel | at most 2 | 0.0424 | mV | fast_hot | 0.0119 | 0.0424 | met on the schematic |
+| Vref at the forced code 31 less Vref at the chip's code 16 | at least 46 | 46.181 | mV | fast_hot | 46.181 | 55.455 | met on the schematic |
+| time from the update edge to atest within 0.5 mV of vbe1 | at most 10 | 3.875 | us | tt | 3.675 | 3.875 | met on the schematic |
+| time from the update edge to Vref within 0.5 mV of its value at code 31 | at most 15 | 7.375 | us | fast_hot | 5.475 | 7.375 | met on the schematic |
+| vdda current with pd high, last 20 us of a 200 us pulse, vddd detector and leakage included | at most 100 | 35.126 | nA | tt pulse_us=200 | 35.126 | 35.126 | met on the schematic |
+| time from pd's fall, or from the start of vddd's fall with pd high, to Vref within 1% of final | at most 50 | 23.174 | us | fast_hot pulse_us=0 | 9.9672 | 23.174 | met on the schematic |
+| time from pd's fall after a 20 us pulse to Vref within 1% of final | at most 50 | 15.188 | us | fast_hot pulse_us=20 | 10.617 | 15.188 | met on the schematic |
+| Vref after the tester's trim procedure in the model at typical, buffer offset included | at most 5 | 0.8927 | mV | tt | 0.8927 | 0.8927 | met on the schematic |
+| Vref of each sample's macro at the code that its tester procedure picked, against 750 mV | at most 5 | 2.3221 | mV | tt sample 20 | 0.0017 | 2.3221 | met on the schematic |
+| worst die-temperature error at -40, 85 and 125 C, calibrated at 27 C, design curvature, through the test path | at most 1 | 0.4155 | K | tt sample 4 | 0.1541 | 0.4155 | met on the schematic |
+| worst die-temperature error at -40, 85 and 125 C, calibrated at 27 C, design curvature, through the test path | at most 1 | 0.2056 | K | slow_cold | 0.1148 | 0.2056 | met on the schematic |
+| largest Vref change up to 100 krad(SiO2), common threshold shift on the amplifier's pair and followers | at most 0.5 | 4.5877e-06 | % | slow_cold | 5.8412e-07 | 4.5877e-06 | met on the schematic |
+| Vref fall per mV of threshold rise on the pair device XMPA alone | at least 4, at most 5.5 | 5.033 | mV/mV | tt | 5.033 | 5.033 | met on the schematic |
+| least iref from -40 to 125 C, code 16, diode load | at least 2.3 | 2.4488 | uA | slow_cold | 2.4488 | 2.9456 | met on the schematic |
+| greatest iref from -40 to 125 C, code 16, diode load | at most 3.4 | 3.0286 | uA | fast_hot | 2.5059 | 3.0286 | met on the schematic |
+| iref temperature coefficient, box method, -40 to 125 C | at most 250 | 167.44 | ppm/C | fast_hot | 138.82 | 167.44 | met on the schematic |
+| largest change of iref as the pin moves from 0 V to vdda - 1.2 V, against the diode load | at most 1 | 0.0021117 | % | fast_hot | 0.00030939 | 0.0021117 | met on the schematic |
+| Vref dip as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 15.587 | mV | slow_cold buffer_edge=1 channel=2 | 0.0023481 | 15.587 | met on the schematic |
+| Vref rise as vref, vbe1 or ptat is selected, buffer on before or enabled with it | at most 150 | 100.81 | mV | fast_hot buffer_edge=1 channel=0 | 0.042833 | 100.81 | met on the schematic |
+| time from a select to Vref within 0.5 mV of final, every channel, buffer on before or enabled with it | at most 10 | 7.9642 | us | slow_cold buffer_edge=1 channel=0 | 0 | 7.9642 | met on the schematic |
+| time from vdda reaching 2.5 V to Vref within 1% of final, 10 us ramp | at most 50 | 15.231 | us | fast_hot ramp_us=10 | 12.546 | 15.231 | met on the schematic |
 
-The noise stretch row is met at every corner by the second cut: 268.1 nV/rtHz
-at tt and 299.0 at fast_hot against 300, with the mirror tops, the rppd
-strings and the input pair as the largest terms (broken down by device,
-string and term in doc/review/noise_breakdown.txt, and by attempt in the design
-note "Noise attempts of the core's second cut"). At fast_hot the margin is
-about 1 nV/rtHz. Untrimmed sigma is 4.98 mV over the sign-off's 30 samples
-on the extracted core, against 12.50 mV for the first cut. Every one of the 360 start-up runs
-under mismatch on the second cut's extracted core gave its figure (`make
-startup_mismatch`, doc/review/startup_mismatch.txt). Over 120 samples with
-another seed (`make sigma120 VIEW=extracted`) the untrimmed sigma is 5.93 mV,
-738.3 to 773.3 mV, every sample with its figure
+The noise stretch row is met at tt and slow_cold (295.5 and 272.5 nV/rtHz)
+and missed at fast_hot, 332.4 against 300, with the pair at the
+specification's 1:10. The rppd strings (R2 the largest) and the mirror tops
+are the largest terms (broken down by device, string and term in
+doc/review/noise_breakdown.txt), and three recorded attempts are in the design
+note "Noise attempts of the core's third cut". The row gates nothing and
+stands in `signoff/pending` with its best figure. Untrimmed sigma is 5.92 mV
+over the sign-off's 30 samples on the extracted core, against 12.50 mV for the
+first cut. Every one of the 120 start-up runs under mismatch with seed 11
+(slow_cold and fast_hot on both ramps) gave its figure, the slowest settling
+in 16.0 us (`make startup_mismatch`, doc/review/startup_mismatch.txt). Seeds 12
+and 13, which the second cut also ran, were not run on the third cut. Over 120
+samples with another seed (`make sigma120 VIEW=extracted`) the untrimmed sigma
+is 5.90 mV, 736.1 to 764.4 mV, every sample with its figure
 (doc/review/sigma120_extracted.txt). Both sigmas come from the macro's
 operating point; the sign-off powers the typical macro up from its ramp and
 runs the start-up at every corner, and start-up under mismatch is `make
 startup_mismatch`'s record. At the six crossings of the ranges
 (`make crossings`, extracted core) every row is met, the slowest start-up
-taking 21.8 us at ss, 125 C and 2.5 V (doc/review/crossings.txt).
+taking 20.4 us at ss, 125 C and 2.5 V and the least trim range up 46.5 mV at
+the same crossing (doc/review/crossings.txt).
 
 The five planted faults of the macro were caught in the same run: the
 start-up whose pull-down on vg never conducts fails startup_10 (the startup
@@ -175,7 +177,7 @@ fault caught by LVS, and the temperature row on the extracted core:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| temperature coefficient of the extracted core, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 20.569 | ppm/C | slow_cold | 8.1933 | 20.569 | met |
+| temperature coefficient of the extracted core, box method, -40 to 125 C, code that sets 750 mV at 27 C | at most 60 | 21.845 | ppm/C | slow_cold | 7.7952 | 21.845 | met |
 
 ## Running it
 
@@ -209,7 +211,12 @@ there come from `make startup_mismatch`, `sigma120`, `sequencing_mismatch`,
 cores (`JOBS`); `startup_mismatch` runs three seeds and takes 52 minutes with
 `SETS=3 JOBS=2`. The analysis of the core's noise and matching comes from `make
 noise_breakdown` (2 minutes) and `make sigma_groups` (about 90 minutes on 2
-cores), and `make tcstep` probes Vref(T) between 40 and 70 C.
+cores), and `make tcstep` probes Vref(T) between 40 and 70 C. On the third cut
+of the core the records of deadband, overdrive, headroom, branches, r3sweep,
+noise_breakdown, crossings, `sigma120 VIEW=extracted` and startup_mismatch
+(seed 11 alone) were made again; those of sequencing_mismatch, trim_extremes,
+sigma120 on the schematic, sigma_groups and tcstep are still the second
+cut's and were not rerun.
 
 ## Layout of the repository
 

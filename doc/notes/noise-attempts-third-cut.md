@@ -63,8 +63,11 @@ the start-up and the buffer) must follow it.
 
 ## Where it stands
 
-R2's string and the branch B top give about 118 and 108 nV/rtHz at fast_hot
-and no amplifier change reaches them: R2 is fixed by the ratio and the
-temperature coefficient, and the tops by their current. The noise row is met
-at tt and slow_cold and missed at fast_hot; the figures on the extracted core
-are in `signoff/pending` and the README.
+On the extracted core (`make noise_breakdown`, doc/review/noise_breakdown.txt)
+the design gives 295.5 nV/rtHz at tt, 272.5 at slow_cold and 332.4 at
+fast_hot. By group at fast_hot the rppd strings give 172.3 (R2 alone 136.0),
+the mirror tops 171.2, the input pair 144.9 and the followers 124.4. R2 is
+fixed by the ratio and the temperature coefficient and the tops by their
+current, and those two groups alone come to about 243. The noise row is met
+at tt and slow_cold and missed at fast_hot, and `signoff/pending` lists it
+with these figures.

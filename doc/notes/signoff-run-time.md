@@ -249,17 +249,19 @@ with Sparse 1.3 and with KLU at a gmin of 1e-13, with figures within 0.6 uV
 of each other (down 50.7688 against 50.7682 mV), and Sparse went through at
 slow_cold and fast_hot too. Sparse took 118 s for the tt run by hand against
 81 s for KLU with the lower gmin. The lower gmin had only that one run behind
-it, so the deck takes the solver that has run every code at every corner.
+it, so the deck takes the solver that has run every code at every corner. It
+also holds its step to 0.2 us, since at ss, -40 C and 3.6 V it stopped on the
+15 to 16 carry with the 0.5 us step (design note "Trim deck stalls at the
+major carry").
 
 ## Result
 
-The clean-clone CI run of commit 08f6a01 on 2026-12-26 passed in 1646 s
-(27.4 minutes), every row met and every planted fault caught:
-signoff/vref.toml spec 1309 s (10,104 s of run time over the 8 cores:
-tester 1817 s, select 1291 s, pdown 1106 s, sequencing 858 s, dietemp 855 s,
-cosim 628 s, startup 539 s) and faults 288 s; signoff/vref_core.toml about
-190 s (DRC 13 s, LVS 5 s, extraction 5 s, spec 151 s, fault 36 s) within the
-macro's faults; the builds and Python tests about 50 s. The runs of the
-same work in this section spread by about 10%, so the aim holds with about
-150 s to spare, not more. The blocks' and the macro's configurations, still
-to come, will need their own time.
+The clean-clone CI run of commit 959e104 (the core's third cut) on 2026-12-27
+passed in 1335 s (22.3 minutes), every binding row met and every planted fault
+caught: signoff/vref.toml spec 1048 s and faults 240 s; signoff/vref_core.toml
+(DRC 12 s, LVS 6 s, extraction 5 s, spec 96 s, fault 28 s) within the macro's
+faults; the builds and Python tests the rest. The trim deck then still stepped
+at 0.5 us; the 0.2 us step adds its share to the next run. The earlier runs of
+this note, on the second cut, spread by about 10% for the same work. The
+blocks' and the macro's configurations, still to come, will need their own
+time.
