@@ -72,7 +72,10 @@ SIGNOFF PASS. The run took 1335 s (22.3 minutes) on 8 cores, under the 30
 minutes that CI aims at: signoff/vref.toml 1048 s for its benches and 240 s
 for its planted faults, signoff/vref_core.toml beside those faults (it starts
 once the macro's spec check has ended), and the builds and Python tests the
-rest (design note "Run time of the sign-off"). The table is copied from that run's `spec/table.md`. In every row of
+rest (design note "Run time of the sign-off"). The trim deck's step was cut
+to 0.2 us after that run (design note "Trim deck stalls at the major carry");
+at the three corners its rows then moved by at most 0.1 uV (`signoff sim
+signoff/vref.toml trim`). The table is copied from the CI run's `spec/table.md`. In every row of
 the macro the core (vref_core) is simulated from its extracted layout, and the
 start-up, detector, level shifters, mux and buffer from their schematics with
 estimated wire loads; signoff words the status "on the schematic" because of
