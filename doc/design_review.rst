@@ -523,3 +523,9 @@ schematic unless it says extracted.
      - Q1 at eight units, R2 at 21, R3 and R4 kept.
      - ``tests/test_npn_pair.py`` on the schematic; ``make pex`` on the
        extracted core.
+   * - M5
+     - The model's header and the datasheet said its ports follow vref_top's
+       one for one; vref_top has pd and the model has none.
+     - low
+     - Both now say that pd is left out, so power-down is not modelled.
+     - The model header and the datasheet, Model.

@@ -1,7 +1,7 @@
 // durable-vref behavioural model: Vref(T, VDD, trim), iref and the test path
 //
-// The ports follow vref_top one for one, so the model drops into a netlist in
-// place of the macro. Trim and the test selects are pins, not parameters,
+// The ports follow vref_top's, except pd, so the model drops into a netlist
+// that leaves pd out. Trim and the test selects are pins, not parameters,
 // because the chip drives them from its own logic on vddd and a top-level
 // simulation must see a code change the way the macro does. A pin counts as
 // high above half of vddd.

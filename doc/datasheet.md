@@ -388,8 +388,8 @@ an extrapolation of the kit's model.
 ## Model
 
 model/vref.va is a Verilog-A model of the macro, compiled with OpenVAF by
-`make model`. Its ports are those of vref_top, so it can stand in for the
-macro in a chip-level simulation. Trim and the selects are pins that count as
+`make model`. Its ports are those of vref_top except pd, which it lacks, so
+it does not model power-down. Trim and the selects are pins that count as
 high above half of vddd, and with vddd below 0.6 V the model holds code 16
 with the test path off, as the macro does. It computes, with T in kelvin,
 T0 = 300.15 K, dT = T - T0 and dV = vdda - 3.3 V:
