@@ -3,7 +3,8 @@
 * resistor unit and its strings
 * Every core resistor is a string of this one unit (10.8 squares), so all
 * strings share one width and one head share. R1 is half of R3 to the nearest
-* unit; the 107 units of R3 come from the temperature sweep.
+* unit; the 107 units of R3 come from the temperature sweep, and R2's 21 keep
+* the trim's range up above 46 mV at every corner.
 .subckt vref_core_r1 a b vss
 XR a b vss rppd w=1u l=10.8u
 .ends vref_core_r1
@@ -64,7 +65,8 @@ XMCB vb vcas mb vdda sg13_hv_pmos w=8u l=2u
 XMCR vref vcas mr vdda sg13_hv_pmos w=8u l=2u
 XMCI iref vcas mi vdda sg13_hv_pmos w=8u l=2u
 
-* Q1: eight units, 2I
+* Q1: eight units, 2I, a tenth of Q2's count (k = 2, N = 10); eight
+* instances average the kit's per-instance area draw
 * selft=0 on every npn13G2: self-heating is below 1 mK here and the thermal
 * node stalls at zero current and at cold.
 XQ1A vbe1 vbe1 vss vss npn13G2 Nx=1 selft=0
@@ -194,7 +196,8 @@ XMPB ld fb tail vss sg13_hv_nmos w=180u l=4.5u ng=18
 XMLA vamp ld vdda vdda sg13_hv_pmos w=12u l=10u
 XMLB ld ld vdda vdda sg13_hv_pmos w=12u l=10u
 
-* tail reference from vg, one finger of the top unit, 0.68 uA
+* tail reference from vg, one finger of the top unit, 0.68 uA, into a diode
+* of the tail's finger (5 by 8 um), so the tail copies it six times
 XMSR nbm vg vdda vdda sg13_hv_pmos w=2.4u l=10u
 XMSRS nb vg nbm vdda sg13_hv_pmos w=2.4u l=10u
 XMNR nb nb vss vss sg13_hv_nmos w=5u l=8u

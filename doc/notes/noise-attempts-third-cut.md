@@ -14,6 +14,7 @@ Every figure below comes from the noise, idd and loop benches of
 --corner C --schematic`, each attempt on a copy of the project with
 `cells/vref_core.spice` changed), with the other blocks from their schematics.
 The breakdown names are those that the noise bench prints, largest first.
+Every run quoted here gave its figure.
 
 ## Attempt 1: the tail, its reference and the vcas sink widened
 

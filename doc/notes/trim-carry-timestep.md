@@ -13,7 +13,8 @@ The review of the plan had seen the second case on the schematic at fast_hot
 (design review, M4).
 
 Cause: the circuit settles in every case. On the same ss, -40 C and 3.6 V
-deck, a tighter relative tolerance (1e-5) and a maximum step of 0.2 us in
+deck, run by hand with ngspice from the crossings run's folder (extracted
+core), a tighter relative tolerance (1e-5) and a maximum step of 0.2 us in
 place of 0.5 us both run every code through and give the same figures to the
 printed digit (down 51.1511 mV, up 47.9538 mV, largest step 3.1975 mV), while
 KLU and a gmin of 1e-13 stop at the same unit. A 0.5 us step lets the solver
