@@ -23,7 +23,7 @@ in SystemVerilog (`rtl/vref_tac.sv`, taken through the kit's OpenROAD flow by
 channel and override the trim, and a Verilog-A model (`model/vref.va`) gives
 Vref(T, VDD, trim) from parameters fitted to block runs of the extracted core.
 The tester's trim procedure is in `vref/tester.py`, with the reading of the die
-temperature through the test path (within 0.41 K from -40 to 125 C over 30
+temperature through the test path (within 0.53 K from -40 to 125 C over 30
 mismatch samples, all 30 with a figure, after a calibration at 27 C;
 dietemp bench run with `signoff sim`, extracted core; datasheet, Die
 temperature).
@@ -58,7 +58,7 @@ temperature).
 
 While vddd is absent the macro holds code 16 with the test path off and runs,
 whatever its digital inputs do (pd included). Powered down it draws 35 nA at
-tt, and Vref is back within 1% 10 to 24 us after pd falls (datasheet,
+tt, and Vref is back within 1% 10 to 23 us after pd falls (datasheet,
 Power-down).
 
 The controller's ports, its frame protocol and timing are in the datasheet
